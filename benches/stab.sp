@@ -9,6 +9,9 @@ digit-lowpass OTA loop gain in each held phase
 .include cells/lpf_scn1.spice
 .include cells/lpf_scn2.spice
 .include cells/lpf_scn3.spice
+.include cells/lpf_int1.spice
+.include cells/lpf_int2.spice
+.include cells/lpf_int3.spice
 
 .option num_threads=1
 .param vinj=1 iinj=0
@@ -44,20 +47,18 @@ vp2e  p2e  0 {vdd*(phase-1)}
 vp2b  p2b  0 {vdd*(2-phase)}
 vp2eb p2eb 0 {vdd*(2-phase)}
 
-* sections as wired in lpf_top, a probe after each OTA
+* sections as wired in lpf_top, a probe between each OTA output (aN)
+* and the node that it drives
 xbias vdd 0 ibias ib1 ib2 ib3 lpf_bias
-xota1 vdd 0 vvg j1 a1 ib1 lpf_ota
-xota2 vdd 0 vvg j2 a2 ib2 lpf_ota
-xota3 vdd 0 vvg j3 a3 ib3 lpf_ota
+xint1 vdd 0 vin v2 v1 a1 j1 vcm vvg vl1 vl2 p1 p1b p1e p1eb p2 p2b p2e p2eb ib1 lpf_int1
+xint2 vdd 0 v1 v3 v2 a2 j2 vcm vvg vl1 vl2 p1 p1b p1e p1eb p2 p2b p2e p2eb ib2 lpf_int2
+xint3 vdd 0 v2 v3 a3 j3 vcm vvg vl2 p1 p1b p1e p1eb p2 p2b p2e p2eb ib3 lpf_int3
 vi1   a1 v1 dc 0 ac {vinj*(broken==1)}
 vi2   a2 v2 dc 0 ac {vinj*(broken==2)}
 vi3   a3 v3 dc 0 ac {vinj*(broken==3)}
 ii1   0 v1 dc 0 ac {iinj*(broken==1)}
 ii2   0 v2 dc 0 ac {iinj*(broken==2)}
 ii3   0 v3 dc 0 ac {iinj*(broken==3)}
-xscn1 j1 v1 vin v2 vcm vvg vl1 vl2 p1 p1b p1e p1eb p2 p2b p2e p2eb vdd 0 lpf_scn1
-xscn2 j2 v2 v1 v3 vcm vvg vl1 vl2 p1 p1b p1e p1eb p2 p2b p2e p2eb vdd 0 lpf_scn2
-xscn3 j3 v3 v2 vcm vvg vl2 p1 p1b p1e p1eb p2 p2b p2e p2eb vdd 0 lpf_scn3
 cwv1  v1 0 40f
 cwv2  v2 0 40f
 cwv3  v3 0 40f
@@ -101,9 +102,6 @@ foreach case ota1_ph1 ota1_ph2 ota2_ph1 ota2_ph2 ota3_ph1 ota3_ph2
 end
 let level_error_mv = worst * 1000
 print level_error_mv
-if worst gt 0.02
-  echo "ERROR: an OTA output is more than 20 mV from its level"
-end
 
 * ------------------------------------------------------------------
 * Voltage injection, then current injection

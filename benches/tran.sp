@@ -28,10 +28,10 @@ xdut vdd 0 clk vin vout ibias vcm vvg vl1 vl2 lpf_top
 * The transient starts at the levels, because the slowest pole needs 1.6 ms
 * to settle from there and several times that from an operating point.
 .ic v(xdut.v1)=1.37 v(xdut.v2)=1.37 v(vout)={vdd/2}
-.ic v(xdut.xint1.j1)=0.2 v(xdut.xint2.j2)=0.2 v(xdut.xint3.j3)=0.2
+.ic v(xdut.j1)=0.2 v(xdut.j2)=0.2 v(xdut.j3)=0.2
 
 .control
-save v(vsig) v(vout) v(xdut.v1) v(xdut.v2) v(xdut.xint1.j1) v(xdut.xint2.j2)
+save v(vsig) v(vout) v(xdut.v1) v(xdut.v2) v(xdut.j1) v(xdut.j2)
 save v(xdut.p1) v(xdut.p2) v(vdd) i(vdd) i(vbsup) @m.xrep.msky130_fd_pr__nfet_01v8[vth]
 set wr_singlescale
 set wr_vecnames
@@ -41,8 +41,8 @@ tran 20n 3.6m 1.6m
 let vout = v(vout)
 let v1 = v(xdut.v1)
 let v2 = v(xdut.v2)
-let j1 = v(xdut.xint1.j1)
-let j2 = v(xdut.xint2.j2)
+let j1 = v(xdut.j1)
+let j2 = v(xdut.j2)
 let p1 = v(xdut.p1)
 let p2 = v(xdut.p2)
 let vdd = v(vdd)
@@ -59,8 +59,8 @@ tran 20n 1.2m 0.6m
 let vout = v(vout)
 let v1 = v(xdut.v1)
 let v2 = v(xdut.v2)
-let j1 = v(xdut.xint1.j1)
-let j2 = v(xdut.xint2.j2)
+let j1 = v(xdut.j1)
+let j2 = v(xdut.j2)
 let p1 = v(xdut.p1)
 let p2 = v(xdut.p2)
 let vdd = v(vdd)

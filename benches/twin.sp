@@ -7,7 +7,7 @@ digit-lowpass MOS filter against its all-MIM twin
 .include cells/lpf_clkgen.spice
 .include cells/lpf_ota.spice
 .include cells/lpf_bias.spice
-.include cells/lpf_top.spice
+.include cells/lpf_top_mos.spice
 .include cells/lpf_top_mim.spice
 .include benches/fixture.spice
 
@@ -23,7 +23,8 @@ rsigm vsig vinm 600
 * ------------------------------------------------------------------
 * MOS filter on the shared fixture
 * ------------------------------------------------------------------
-xdut vdd 0 clk vin vout ibias vcm vvg vl1 vl2 lpf_top
+* lpf_top_mos is the schematic, because the twin row compares schematics
+xdut vdd 0 clk vin vout ibias vcm vvg vl1 vl2 lpf_top_mos
 
 * ------------------------------------------------------------------
 * All-MIM twin on a fixture of its own
@@ -46,9 +47,9 @@ rclkm  refclkm clkm 50
 xloadm voutm 0 sky130_fd_pr__cap_mim_m3_1 w=7 l=7 mult=49 m=49
 
 .ic v(xdut.v1)=1.37 v(xdut.v2)=1.37 v(vout)={vdd/2}
-.ic v(xdut.xint1.j1)=0.2 v(xdut.xint2.j2)=0.2 v(xdut.xint3.j3)=0.2
+.ic v(xdut.j1)=0.2 v(xdut.j2)=0.2 v(xdut.j3)=0.2
 .ic v(xmim.v1)=1.37 v(xmim.v2)=1.37 v(voutm)={vdd/2}
-.ic v(xmim.xint1.j1)=0.2 v(xmim.xint2.j2)=0.2 v(xmim.xint3.j3)=0.2
+.ic v(xmim.j1)=0.2 v(xmim.j2)=0.2 v(xmim.j3)=0.2
 
 .control
 save v(vsig) v(xdut.p1) v(vout) v(xmim.p1) v(voutm)

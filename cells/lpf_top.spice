@@ -19,9 +19,10 @@ xbias VDD VSS IBIAS IB1 IB2 IB3 lpf_bias
 * ------------------------------------------------------------------
 * Ladder
 * ------------------------------------------------------------------
-xint1 VDD VSS VIN V2 V1 VCM VVG VL1 VL2 P1 P1B P1E P1EB P2 P2B P2E P2EB IB1 lpf_int1
-xint2 VDD VSS V1 VOUT V2 VCM VVG VL1 VL2 P1 P1B P1E P1EB P2 P2B P2E P2EB IB2 lpf_int2
-xint3 VDD VSS V2 VOUT VCM VVG VL2 P1 P1B P1E P1EB P2 P2B P2E P2EB IB3 lpf_int3
+* each OTA output joined to the node that it drives
+xint1 VDD VSS VIN V2   V1   V1   J1 VCM VVG VL1 VL2 P1 P1B P1E P1EB P2 P2B P2E P2EB IB1 lpf_int1
+xint2 VDD VSS V1  VOUT V2   V2   J2 VCM VVG VL1 VL2 P1 P1B P1E P1EB P2 P2B P2E P2EB IB2 lpf_int2
+xint3 VDD VSS V2  VOUT VOUT J3 VCM VVG VL2 P1 P1B P1E P1EB P2 P2B P2E P2EB IB3 lpf_int3
 
 * ------------------------------------------------------------------
 * Wire-load estimates between sections

@@ -30,6 +30,17 @@ def test_twin_matches_generator(section):
     assert "".join(twin_lines[:3] + twin_lines[5:]) == body
 
 
+@pytest.mark.parametrize("section", make_twin.MOS_SECTIONS)
+def test_mos_half_matches_generator(section):
+    half = (CELLS / f"{section}_mos.spice").read_text()
+    lines = make_twin.rewrite((CELLS / f"{section}.spice").read_text(), None,
+                              make_twin.MOS_NAMES).splitlines(keepends=True)
+    half_lines = half.splitlines(keepends=True)
+    assert "".join(half_lines[:3] + half_lines[5:]) == "".join(lines)
+    body = [line for line in half_lines if not line.startswith("*")]
+    assert not re.search(r"\blpf_int1\b", "".join(body))
+
+
 @pytest.mark.parametrize("section", make_twin.SECTIONS)
 def test_twin_has_no_mos_unit(section):
     twin = (CELLS / f"{section}_mim.spice").read_text()
