@@ -7,7 +7,7 @@ digit-lowpass design failures
 ==============================
 
 Each note gives the failure as it was seen, its cause and the fix. Figures
-name the run that showed them. Notes 3 and 4 are schematic figures from
+name the run that showed them. Notes 3 to 5 are schematic figures from
 `signoff sim signoff/lpf.toml BENCH --corner CORNER` (bench and corner named
 in the text) of 2026-12-23 and 2026-12-24, except where a scratch deck outside
 the project is named.
@@ -82,3 +82,83 @@ gave 98 dB (ota bench on a scratch copy of the cell) but left 4 uA of
 quiescent current and 52 degrees of phase margin at ss_cold (stab bench). The output PMOS and its replica now use L = 1 at twice the width
 count, which reads 79.0 dB and -0.53 mV at ff_hot, 90.8 dB at tt and 86.8 dB at
 ss_cold (ota bench).
+
+5. Dynamic range at ff_hot
+==========================
+
+With the OTA of note 4, the noise bench read an in-band dynamic range of
+74.29 dB at ff_hot against the 76 dB row (76.53 dB at tt, 78.10 dB at
+ss_cold). The OTA noise sampled at the summing junctions was 59.7 uV at VOUT
+against 33.1 uV of kT/C. The noise of OTA 1 at its summing junction was split
+by device in a scratch copy of the noise bench's OTA 1 deck at ff_hot, with
+each device's contribution written out. The folded-stage NMOS sinks (nfet_01v8
+W32 L16, two per side) gave 41 % of the power that the sampling folds in and
+41 % of the in-band part. The kit's nfet_01v8 has a thermal noise factor of
+2.3 at L = 16 (single-device .noise, ff_hot), and each sink had a drain
+noise of 4kT x 299 uS against 4kT x 120 uS for a pair device. Their 16 pF of
+gate capacitance also put the mirror pole near 1.4 MHz, above which the noise
+of the tail and the top current sources no longer cancels.
+
+Three attempts on the sink size alone (noise bench, ff_hot) read 73.87 dB
+(W32 L16), 74.56 dB (W12 L16) and 74.78 dB (W8 L16, 0.08 V from the edge of
+saturation at ss_cold), and a 5 pF decoupling capacitor on IB with W12 read
+74.66 dB. Doubling the Miller capacitance (2 x 294 units, scratch copy) read
+75.59 dB at ff_hot, but the 1 kHz THD fell from -97.8 dB to -85.7 dB at tt
+and from -95.9 dB to -79.5 dB at ss_cold (tran bench).
+
+The redesign went to the cause, in two steps.
+
+- The sinks are now nfet_01v8_lvt W8 L4 (six per side) over a 10 kohm
+  res_high_po degeneration resistor, which drops 0.14 V at ff_hot and 0.17 V
+  at ss_cold. One sink's drain noise falls to 4kT x 75 uS and its 1 kHz
+  current noise from 4.7 to 1.8 pA/rtHz (single-device .noise, ff_hot). The
+  noise bench read 76.25 dB at ff_hot, and the stab bench 67.5 degrees
+  (ff_hot) to 83.5 degrees (ss_cold) of least phase margin.
+- At ff_hot the left class-AB replica put nearly all of ptopl's current in
+  pabl, so ptopl sat 27 mV from the edge of saturation and the flicker noise
+  of the class-AB stack reached the output through it. pabl is now two
+  units. The input pair went from m = 8 to m = 20 (W40 L1) for flicker, the
+  Miller capacitors to 2 x 22.5 pF and the nulling resistors to two devices
+  each (about 5 and 4 kohm).
+
+Scratch variants were tried on the first step at ff_hot (noise bench on a
+scratch copy of the cell), and the table below gives each one's dynamic range.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 15 15
+
+   * - Variant
+     - dr_db
+     - OTA 1 crossover (MHz)
+   * - nulling resistors halved
+     - 76.27
+     - 1.269
+   * - output stage NMOS W2 L1
+     - 76.42
+     - 0.998
+   * - Miller capacitance x 1.5
+     - 76.65
+     - 0.561
+   * - pabl two units, input pair m = 20
+     - 76.55
+     - 1.018
+   * - the same, Miller x 1.5
+     - 76.96
+     - 0.591
+   * - the same, nulling resistors halved (kept)
+     - 77.10
+     - 0.809
+   * - the same, Miller x 2
+     - 77.17
+     - 0.412
+   * - kept, tail current 12 x IB
+     - 77.13
+     - 0.890
+
+Doubling the output-stage current did not lower the noise above the
+crossover (OTA 1 deck, 22.2 uV to 25.5 uV), and an lvt output NMOS left the
+sinks in triode at ff_hot. With the kept OTA, the noise bench reads 77.13 dB
+at ff_hot, 79.25 dB at tt and 81.57 dB at ss_cold, and the 1 kHz tran run
+reads a THD of -91.73 dB at tt, -90.75 dB at ss_cold and -94.55 dB at ff_hot
+at 231.4 uW (tt, schematic).
