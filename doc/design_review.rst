@@ -31,8 +31,9 @@ it. A run named "not built" has no result yet and stands on the pending list
      - The phase table is binding. D1 and D3 are inverting and undelayed in
        lpf_scn1 and lpf_scn3.
      - function_tt and gain_1k (tran bench); the planted fault
-       tests/faults/d1_delayed.patch must fail function_tt. The model's
-       frequency response is not built.
+       tests/faults/d3_delayed.patch, which wires D3 delayed in lpf_scn3,
+       must fail function_tt (it reads a gain of 6.92 dB at tt, tran bench,
+       schematic). The model's frequency response is not built.
    * - R2
      - A plain resistor across C1 in the stability bench makes OTA 1 a
        follower at VVG, leaves C1 out of inversion and measures the wrong
@@ -161,3 +162,185 @@ These cases were not in the plan and were found on the transistor filter.
        which is the node that is sampled, and fails when that noise has not
        fallen 30 dB by the end of its sweep.
      - dr_inband row; tests/test_noise.py.
+   * - V1
+     - The in-band dynamic range at ff_hot read 74.29 dB against 76 dB. The
+       folded-stage sinks of OTA 1 had a drain noise 2.5 times that of a
+       pair device, and more Miller capacitance alone cost 12 to 16 dB of
+       THD.
+     - serious
+     - Degenerated lvt sinks, the class-AB replica and the input pair
+       resized, 2 x 22.5 pF Miller capacitors (design failure notes,
+       item 5). The noise bench reads 77.13 dB at ff_hot, 79.25 dB at tt
+       and 81.57 dB at ss_cold, at 231.4 uW (tt).
+     - dr_inband row, every corner.
+   * - V2
+     - ``make typical`` ran the ten mismatch samples of the tran bench as
+       well, so eleven whole-filter runs, and ``make corners`` forty-four.
+     - serious
+     - Both targets pass ``--samples 0`` where one run is meant, and
+       ``make corners`` runs the ten samples once, at tt.
+     - The CPU time of ``make typical`` in the README.
+   * - V4
+     - The stab bench printed an error when an OTA output sat more than
+       20 mV from its level, but no row read it.
+     - minor
+     - The bench prints level_error_mv as a figure.
+     - The project's row stab_levels, at most 20 mV.
+   * - V6
+     - Built output (lpf.egg-info) was tracked.
+     - minor
+     - Removed and ignored.
+     - git status on a clean clone after ``make check``.
+
+3. Findings on the changed plan
+===============================
+
+After the first filter landed, a reading of the changed plan found the five
+cases below. Each is listed with what was done and the run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covering test or run
+   * - P1
+     - An extraction of lpf_int1 that keeps every unit as its own device has
+       about ten times the devices of its schematic, so the whole filter's
+       tran would cost several times as much and CI would exceed its time.
+     - fatal on 2 cores
+     - The filter is signed off on an extraction whose unit arrays are
+       merged into one device with m each (layout/merge_units.py), and the
+       tran bench starts from the ladder's steady state.
+     - CI wall and CPU time, at most 30 minutes on 8 cores and 150
+       CPU-minutes.
+   * - P2
+     - With the OTA output and the capacitor gates on one net, no bench can
+       break the loop of the extracted section, and the stab bench never
+       sees the layout.
+     - fatal
+     - Each section brings its OTA output out as its own port (OUT1 beside
+       V1), lpf_top joins them, and the int1 and stab benches probe between
+       them.
+     - int1_pm (signoff/lpf_int1.toml), the pm rows of signoff/lpf.toml.
+   * - P3
+     - A layout key in a configuration of kind models might leave the
+       benches on the schematic.
+     - serious
+     - Read from a stab run at tt with a layout key on lpf_scn1: the run's
+       cells.spice held "lpf_scn1, extracted by Magic", and with
+       ``extracted =`` set it held "lpf_scn1, extracted by the project"
+       with the merged netlist, at the same phase margins within 0.001
+       degrees.
+     - The README names the netlist each figure ran on.
+   * - P4
+     - The planted D1 fault patches lpf_scn1, which the extraction no longer
+       reads.
+     - serious
+     - The circuit fault wires D3 delayed in lpf_scn3, which stays
+       schematic.
+     - Faults check of signoff/lpf.toml (function_tt).
+   * - P5
+     - Estimated wire loads are ideal capacitors, which fail LVS.
+     - minor
+     - The simulated schematics keep their estimates; layout/lvs_netlist.py
+       writes the LVS netlist of lpf_int1 without them.
+     - lvs of signoff/lpf_int1.toml.
+
+4. Crossings
+============
+
+The blocks' shortest benches and the tran bench were run once, outside CI,
+at five crossings of process, supply, temperature and passives
+(``make crossings``, benches/crossings.toml, schematic throughout, with the
+redesigned OTA). The table below gives each row's figure there.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 14 14 14 14 14
+
+   * - Figure
+     - ss, -40 C, 1.71 V, passives low
+     - ff, 85 C, 1.71 V, passives high
+     - ss, 85 C, 1.71 V
+     - tt, passives high
+     - tt, passives low
+   * - Gain at 1 kHz (dB)
+     - -0.1305
+     - -0.1345
+     - -0.1309
+     - -0.1304
+     - -0.1309
+   * - THD at 1 kHz (dB)
+     - -94.35
+     - -92.04
+     - -87.20
+     - -89.01
+     - -97.80
+   * - Lowest gate overdrive (V)
+     - 0.3729
+     - 0.4808
+     - 0.4740
+     - 0.4087
+     - 0.4540
+   * - Power (uW)
+     - 202.0
+     - 231.0
+     - 217.6
+     - 231.5
+     - 231.3
+   * - Least phase margin (deg)
+     - 65.6
+     - 71.0
+     - 69.2
+     - 67.4
+     - 62.2
+   * - Least gain margin (dB)
+     - 28.0
+     - 23.8
+     - 28.3
+     - 19.0
+     - 18.8
+   * - Lowest crossover (MHz)
+     - 0.377
+     - 0.268
+     - 0.297
+     - 0.299
+     - 0.348
+   * - Start-up settling (ms)
+     - 0.80
+     - 0.78
+     - 0.79
+     - 0.78
+     - 0.79
+   * - Clock non-overlap (ns)
+     - 32.02
+     - 27.55
+     - 36.84
+     - 26.97
+     - 26.97
+   * - Least OTA gain (dB)
+     - 87.0
+     - 68.4
+     - 81.6
+     - 91.1
+     - 91.2
+   * - OTA systematic offset (mV)
+     - -0.029
+     - -0.171
+     - -0.061
+     - -0.047
+     - -0.031
+
+Every row of signoff/lpf.toml holds at the crossings except the project's
+own ota_gain row at ff, 85 C, 1.71 V, where the least OTA gain is 68.4 dB
+against 70 dB. There the output PMOS gate sits close to VDD and the top
+current source leaves saturation (design failure notes, item 4). The filter
+still reads -0.1345 dB and -92.04 dB there, so the case stays listed in
+signoff/pending (crossing-ota-gain). The lowest crossovers, 0.27 MHz to
+0.38 MHz at OTA 3 in phase 2, lie below the plan's 0.45 MHz aim, which is not
+a row; the tran runs at the same crossings show gain and THD held. The noise
+bench was not run at the crossings.
