@@ -22,8 +22,8 @@ set tg_pitch      7.5
 set c1d1_y0       37.18
 set k21_y0        0.0
 set tg_y0         -46.5
-set nmos_x        -27.5
-set pmos_x        -21.5
+set nmos_x        -29.1
+set pmos_x        -23.1
 set cin_x0        -83.86
 set cin_y0        45.32
 
@@ -52,7 +52,7 @@ set k21_rows 2
 
 # Spine order from the tap ring outwards. GK21 and SK21 exist only from
 # the K21 array down, so the C1/D1 tracks cross their places unhindered.
-set spines {GK21 SK21 J1 SD1 V1 GD1 BCIN TCIN}
+set spines {GK21 SK21 J1 VVG SD1 V1 GD1 BCIN TCIN}
 
 # Switch rows, bottom first: instance, A net, B net, clock, clock bar
 set switches {
@@ -69,7 +69,7 @@ set switches {
     xsd1d   SD1  J1  P2E P2EB
     xscind  BCIN J1  P2E P2EB
 }
-set buses {VVG P1 P1B P1E P1EB P2 P2B P2E P2EB}
+set buses {P1 P1B P1E P1EB P2 P2B P2E P2EB}
 
 set ports {J1 V1 VIN V2 VCM VVG VL1 VL2 P1 P1B P1E P1EB P2 P2B P2E P2EB VDD VSS}
 
@@ -304,7 +304,7 @@ set bus_count [llength $buses]
 for {set j 0} {$j < $bus_count} {incr j} {
     dict set bus_x [lindex $buses $j] [expr {$bus_right - ($bus_count - 1 - $j) * 1.2}]
 }
-set port_x [expr {[dict get $bus_x VVG] - 1.6}]
+set port_x [expr {[dict get $bus_x [lindex $buses 0]] - 1.6}]
 
 set rows [expr {[llength $switches] / 5}]
 set tg_top [expr {$tg_y0 + ($rows - 1) * $tg_pitch}]
@@ -330,15 +330,12 @@ foreach {name a b clock clock_bar} $switches {
     }
     track $a $ya 0.4 [expr {$nmos_x - 0.42}]
 
-    # B side, a spine on the right, the VVG bus or a port on the left
+    # B side, a spine on the right or a port on the left
     set yb [expr {$y + 0.9}]
     via1 [expr {$nmos_x + 0.22}] $yb
     via1 $pmos_x $yb
     if {[dict exists $spine_x $b]} {
         track $b $yb 0.4 [expr {$nmos_x + 0.02}]
-    } elseif {[dict exists $bus_x $b]} {
-        hwire m2 $yb 0.4 [expr {[dict get $bus_x $b] - 0.2}] [expr {$pmos_x + 0.2}]
-        via1 [dict get $bus_x $b] $yb
     } else {
         hwire m2 $yb 0.4 [expr {$port_x - 0.3}] [expr {$pmos_x + 0.2}]
         dict set port_at $b [list m2 $port_x $yb]
@@ -397,16 +394,15 @@ dict set port_at VSS [list m3 $ring_left [expr {($y + $ring_low) / 2.0}]]
 # ------------------------------------------------------------------
 # 7 x 17 units: a ring of dummies with both plates on VSS, and in the
 # middle one unit with both plates on BCIN, which makes 74 units of 75.
-# Top plates join on metal 4 tracks between rows, bottom plates on metal
-# 3 along each row, and both leave through the bottom right corner of
-# the ring, where the dummy chain on metal 4 is broken.
+# The dummies are chained on metal 4. Bottom plates join on metal 3 and
+# leave on metal 2 under the ring, top plates join and leave on metal 5.
 set cin_cols 7
 set cin_rows 17
 proc cin_x {c} { global cin_x0 mim_pitch_x; return [expr {$cin_x0 + $c * $mim_pitch_x}] }
 proc cin_y {r} { global cin_y0 mim_pitch_y; return [expr {$cin_y0 + $r * $mim_pitch_y}] }
 set last_col  [expr {$cin_cols - 2}]
 set last_row  [expr {$cin_rows - 2}]
-set tcin_x    [expr {[cin_x $last_col] + 5.11}]
+set tcin_x    [cin_x [expr {$cin_cols - 1}]]
 set bcin_x    [expr {[cin_x $last_col] + 3.4}]
 
 for {set r 0} {$r < $cin_rows} {incr r} {
@@ -421,7 +417,7 @@ for {set r 0} {$r < $cin_rows} {incr r} {
         }
         if {$ring} {
             set horizontal [expr {($r == 0 || $r == $cin_rows - 1) && $c < $cin_cols - 1}]
-            if {$horizontal && !($r == 0 && $c == $last_col)} {
+            if {$horizontal} {
                 rect m4 [expr {$x + 4.0}] [expr {$y - 1.5}] [expr {$x + 6.16}] [expr {$y + 1.5}]
             }
             if {($c == 0 || $c == $cin_cols - 1) && $r < $cin_rows - 1} {
@@ -439,29 +435,32 @@ for {set r 0} {$r < $cin_rows} {incr r} {
         if {$centre} {
             continue
         }
-        if {$r < $last_row} {
-            rect m4 [expr {$x - 1.0}] [expr {$y + 3.2}] [expr {$x + 1.0}] [expr {$y + 4.6}]
-        } else {
-            rect m4 [expr {$x - 1.0}] [expr {$y - 4.6}] [expr {$x + 1.0}] [expr {$y - 3.2}]
-        }
+        setbox [expr {$x - 1.32}] [expr {$y - 0.59}] [expr {$x - 0.14}] [expr {$y + 0.59}]
+        sky130::via4_draw
     }
 }
-for {set r 1} {$r < $last_row} {incr r} {
-    hwire m4 [expr {[cin_y $r] + 4.3}] 0.6 [expr {[cin_x 1] - 1.0}] [expr {$tcin_x + 0.3}]
+
+# Top plates join on metal 5 along each row, where the metal 4 pads
+# shield them from the bottom plates. Metal 4 tracks between the rows
+# gave about 60 fF of fringe to the bottom plates.
+for {set r 1} {$r <= $last_row} {incr r} {
+    hwire m5 [cin_y $r] 1.6 [expr {[cin_x 1] - 1.6}] [expr {$tcin_x + 0.8}]
 }
 
-# exits to the BCIN and TCIN spines
+# Exits to the BCIN and TCIN spines. Metal 3 cannot pass the dummy ring,
+# since it must stay 1.34 um from every MIM cap that it does not
+# surround, so BCIN leaves on metal 2.
 set bcin_y [expr {$cin_y0 - 4.82}]
-set tcin_y [expr {$cin_y0 - 6.32}]
-# Metal 3 cannot pass the dummy ring, since it must stay 1.34 um from
-# every MIM cap that it does not surround, so BCIN leaves on metal 2.
+set tcin_y [expr {$cin_y0 - 6.52}]
 set y [cin_y 1]
 via2 $bcin_x $y
 vwire m2 $bcin_x 0.4 [expr {$bcin_y - 0.2}] [expr {$y + 0.2}]
 track BCIN $bcin_y 0.4 [expr {$bcin_x - 0.2}]
-vwire m4 $tcin_x 0.6 [expr {$tcin_y - 0.3}] [expr {[cin_y [expr {$last_row - 1}]] + 4.6}]
+vwire m5 $tcin_x 1.6 [expr {$tcin_y - 0.8}] [expr {[cin_y $last_row] + 0.8}]
 set x [dict get $spine_x TCIN]
-hwire m4 $tcin_y 0.6 [expr {$tcin_x - 0.3}] [expr {$x + 0.3}]
+hwire m5 $tcin_y 1.6 [expr {$tcin_x - 0.8}] [expr {$x + 0.8}]
+setbox [expr {$x - 0.59}] [expr {$tcin_y - 0.59}] [expr {$x + 0.59}] [expr {$tcin_y + 0.59}]
+sky130::via4_draw
 via3 $x $tcin_y
 rect m3 [expr {$x - 0.3}] [expr {$tcin_y - 0.3}] [expr {$x + 0.3}] [expr {$tcin_y + 0.3}]
 via2 $x $tcin_y
