@@ -48,11 +48,11 @@ layout:
 	test -s build/layout/lpf_scn1.gds
 	$(KLAYOUT_PYTHON) layout/plot_layout.py build/layout/lpf_scn1.gds lpf_scn1 \
 	    doc/layout_lpf_scn1.png 900
+	$(PYTHON) layout/lvs_netlist.py lpf_scn1 build/lvs/lpf_scn1.spice
 
 # The capacitor and switch cell is checked and extracted on its own
 # until lpf_int1 is drawn, from a configuration kept under build/.
 extract: layout $(SCN1)
-	$(PYTHON) layout/lvs_netlist.py lpf_scn1 build/lvs/lpf_scn1.spice
 	$(SIGNOFF) extract $(SCN1) lpf_scn1
 	$(PYTHON) layout/merge_units.py build/extracted/lpf_scn1.spice \
 	    build/extracted/lpf_scn1_merged.spice

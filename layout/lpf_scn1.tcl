@@ -11,7 +11,7 @@
 # is left of the spines, CIN is above the switch column and the OTA
 # place is below the K21 array.
 
-set out [expr {[info exists env(LAYOUT_DIR)] ? $env(LAYOUT_DIR) : "build/layout"}]
+set out build/layout
 
 set mos_pitch_x   9.6
 set mos_pitch_y   9.1
@@ -135,9 +135,9 @@ proc tap_stripe {x y1 y2} {
     sky130::subconn_draw
 }
 
-proc place {cell name x y {orient 0}} {
+proc place {cell name x y} {
     setbox $x $y $x $y
-    getcell $cell $orient child 0 0
+    getcell $cell child 0 0
     identify $name
 }
 
@@ -289,7 +289,6 @@ set line [string repeat K $k21_cols]
 lappend kinds [list $line {K SK21} {K 1}]
 lappend kinds [list $line {K SK21} {K -1}]
 mos_array k21 0.0 $k21_y0 [expr {$k21_cols + 2}] [expr {$k21_rows + 2}] $kinds {1 GK21}
-
 
 # ------------------------------------------------------------------
 # Switches
