@@ -24,14 +24,16 @@ xpcasn   vcasn IB    VDD   VDD  sky130_fd_pr__pfet_01v8_lvt w=8    l=4    ad=2.3
 * Input pair
 * ------------------------------------------------------------------
 * INM drives the side that sets the sink gates, so INP is non-inverting.
-xpinm    foldl INM   tail  VDD  sky130_fd_pr__pfet_01v8_lvt w=40   l=1    ad=11.6   as=11.6   pd=80.58  ps=80.58  mult=10 m=10   $ lvt for 0.2 V input, area for offset and flicker
-xpinp    foldr INP   tail  VDD  sky130_fd_pr__pfet_01v8_lvt w=40   l=1    ad=11.6   as=11.6   pd=80.58  ps=80.58  mult=10 m=10   $ matches pinm
+xpinm    foldl INM   tail  VDD  sky130_fd_pr__pfet_01v8_lvt w=40   l=1    ad=11.6   as=11.6   pd=80.58  ps=80.58  mult=20 m=20   $ lvt for 0.2 V input, 800 um2 for flicker and offset
+xpinp    foldr INP   tail  VDD  sky130_fd_pr__pfet_01v8_lvt w=40   l=1    ad=11.6   as=11.6   pd=80.58  ps=80.58  mult=20 m=20   $ matches pinm
 
 * ------------------------------------------------------------------
 * Folded summing stage
 * ------------------------------------------------------------------
-xnsinkl  foldl gsink VSS   VSS  sky130_fd_pr__nfet_01v8    w=32   l=16   ad=9.28   as=9.28   pd=64.58  ps=64.58  mult=2 m=2      $ long for flicker and low gm, Vdsat below the 0.3 V fold
-xnsinkr  foldr gsink VSS   VSS  sky130_fd_pr__nfet_01v8    w=32   l=16   ad=9.28   as=9.28   pd=64.58  ps=64.58  mult=2 m=2      $ matches nsinkl
+xnsinkl  foldl gsink degl  VSS  sky130_fd_pr__nfet_01v8_lvt w=8    l=4    ad=2.32   as=2.32   pd=16.58  ps=16.58  mult=6 m=6      $ lvt for headroom above the degeneration drop
+xnsinkr  foldr gsink degr  VSS  sky130_fd_pr__nfet_01v8_lvt w=8    l=4    ad=2.32   as=2.32   pd=16.58  ps=16.58  mult=6 m=6      $ matches nsinkl
+xrdegl   degl  VSS   VSS        sky130_fd_pr__res_high_po   w=1.41 l=50                                                       $ about 10 kohm, sets the sink noise to 4kT/R
+xrdegr   degr  VSS   VSS        sky130_fd_pr__res_high_po   w=1.41 l=50                                                       $ matches rdegl
 xncasl   gsink vcasn foldl VSS  sky130_fd_pr__nfet_01v8    w=8    l=2    ad=2.32   as=2.32   pd=16.58  ps=16.58  mult=2 m=2      $ wide for gm at the folding node
 xncasr   gn    vcasn foldr VSS  sky130_fd_pr__nfet_01v8    w=8    l=2    ad=2.32   as=2.32   pd=16.58  ps=16.58  mult=2 m=2      $ matches ncasl
 
@@ -43,7 +45,7 @@ xnab     gp    vabn  gn    VSS  sky130_fd_pr__nfet_01v8    w=2    l=1    ad=0.58
 
 * The left branch carries a copy of the pair, so ptopl and ptopr see
 * nearly the same drain voltage and the systematic offset stays small.
-xpabl    gsink vabp  pleft VDD  sky130_fd_pr__pfet_01v8_lvt w=4    l=1    ad=1.16   as=1.16   pd=8.58   ps=8.58                  $ matches pab
+xpabl    gsink vabp  pleft VDD  sky130_fd_pr__pfet_01v8_lvt w=4    l=1    ad=1.16   as=1.16   pd=8.58   ps=8.58   mult=2 m=2     $ two pab units, since it carries nearly all of ptopl
 xnabl    pleft vabn  gsink VSS  sky130_fd_pr__nfet_01v8    w=2    l=1    ad=0.58   as=0.58   pd=4.58   ps=4.58                   $ matches nab
 
 * NMOS stack
@@ -73,13 +75,13 @@ xnout    OUT   gn    VSS   VSS  sky130_fd_pr__nfet_01v8    w=1    l=0.5  ad=0.29
 * Compensation
 * ------------------------------------------------------------------
 * Bottom plates (c1, metal 3) go to OUT, which the output stage drives.
-xccn     ccn   OUT   sky130_fd_pr__cap_mim_m3_1 w=7 l=7 mult=147 m=147 $ 15.0 pF, half of the 30 pF set by the sampled noise of OTA 1
-xccp     ccp   OUT   sky130_fd_pr__cap_mim_m3_1 w=7 l=7 mult=147 m=147 $ 15.0 pF, other half
-xrzn     gn    VDD   ccn   VSS  sky130_fd_pr__nfet_01v8    w=0.8  l=0.8  ad=0.232  as=0.232  pd=2.18   ps=2.18                   $ triode, about 10 kohm, zero near the second pole
-xrzp     gp    VSS   ccp   VDD  sky130_fd_pr__pfet_01v8_lvt w=1.2 l=0.6  ad=0.348  as=0.348  pd=3.78   ps=3.78                   $ triode, about 8 kohm; lvt, because a standard one is nearly off at ss_cold
+xccn     ccn   OUT   sky130_fd_pr__cap_mim_m3_1 w=7 l=7 mult=220 m=220 $ 22.5 pF, half of the 45 pF set by the sampled noise at ff_hot
+xccp     ccp   OUT   sky130_fd_pr__cap_mim_m3_1 w=7 l=7 mult=220 m=220 $ 22.5 pF, other half
+xrzn     gn    VDD   ccn   VSS  sky130_fd_pr__nfet_01v8    w=0.8  l=0.8  ad=0.232  as=0.232  pd=2.18   ps=2.18   mult=2 m=2      $ triode, about 5 kohm, zero above the second pole
+xrzp     gp    VSS   ccp   VDD  sky130_fd_pr__pfet_01v8_lvt w=1.2 l=0.6  ad=0.348  as=0.348  pd=3.78   ps=3.78   mult=2 m=2     $ triode, about 4 kohm; lvt, because a standard one is nearly off at ss_cold
 
 * MIM bottom-plate estimate
-cbp      OUT   VSS   1.4994p $ 5% of xccn and xccp
+cbp      OUT   VSS   2.2496p $ 5% of xccn and xccp
 
 * ------------------------------------------------------------------
 * Bias decoupling
