@@ -428,5 +428,7 @@ foreach net $spines {
 
 select top cell
 puts "lpf_scn1 box [box values]"
-gds write $out/lpf_scn1.gds
-quit -noprompt
+if {![info exists int1_build]} {
+    gds write $out/lpf_scn1.gds
+    quit -noprompt
+}
