@@ -8,7 +8,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 MAGIC   ?= magic
 MAGICRC ?= $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
-SCN1    := build/scratch/scn1.toml
+EXTRACT_RUN := build/extract/tran_tt
 
 .PHONY: install test typical corners twin floor layout extract check
 
@@ -43,31 +43,29 @@ floor: install
 # ------------------------------------------------------------------
 layout:
 	mkdir -p build/layout
-	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/lpf_scn1.tcl \
-	    > build/layout/lpf_scn1.log 2>&1
-	test -s build/layout/lpf_scn1.gds
-	$(KLAYOUT_PYTHON) layout/plot_layout.py build/layout/lpf_scn1.gds lpf_scn1 \
-	    doc/layout_lpf_scn1.png 900
-	$(PYTHON) layout/lvs_netlist.py lpf_scn1 build/lvs/lpf_scn1.spice
+	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/lpf_int1.tcl \
+	    > build/layout/lpf_int1.log 2>&1
+	test -s build/layout/lpf_int1.gds
+	$(KLAYOUT_PYTHON) layout/plot_layout.py build/layout/lpf_int1.gds lpf_int1 \
+	    doc/layout_lpf_int1.png 500
+	$(PYTHON) layout/lvs_netlist.py lpf_int1 build/lvs/lpf_int1.spice
 
-# The capacitor and switch cell is checked and extracted on its own
-# until lpf_int1 is drawn, from a configuration kept under build/.
-extract: layout $(SCN1)
-	$(SIGNOFF) extract $(SCN1) lpf_scn1
-	$(PYTHON) layout/merge_units.py build/extracted/lpf_scn1.spice \
-	    build/extracted/lpf_scn1_merged.spice
-
-$(SCN1):
-	mkdir -p $(@D)
-	printf '%s\n' \
-	    'kind = "analog"' 'kit  = "sky130"' '' \
-	    '[[corner]]' 'name = "tt"' 'process = "tt"' 'vdd = 1.80' 'temp = 27' '' \
-	    '[[corner]]' 'name = "ss_cold"' 'process = "ss"' 'vdd = 1.71' 'temp = -40' \
-	    'res = "high"' 'cap = "high"' '' \
-	    '[[corner]]' 'name = "ff_hot"' 'process = "ff"' 'vdd = 1.89' 'temp = 85' \
-	    'res = "low"' 'cap = "low"' '' \
-	    '[[cell]]' 'name = "lpf_scn1"' 'layout = "build/layout/lpf_scn1.gds"' \
-	    'schematic = "build/lvs/lpf_scn1.spice"' > $@
+# The 1 kHz run takes the filter's own cells with the merged extraction in
+# place of lpf_int1, from copies of the deck and the top cell under build/.
+extract: layout
+	$(SIGNOFF) extract signoff/lpf_int1.toml lpf_int1
+	$(PYTHON) layout/merge_units.py build/extracted/lpf_int1.spice \
+	    build/extract/lpf_int1.spice
+	mkdir -p $(EXTRACT_RUN)
+	sed -e 's#^\.include \(lpf_int[23]\|lpf_scn[23]\)#.include $(CURDIR)/cells/\1#' \
+	    -e 's#^\.include lpf_int1.spice#.include $(CURDIR)/build/extract/lpf_int1.spice#' \
+	    -e '/^\.include lpf_scn1/d' cells/lpf_top.spice > build/extract/lpf_top.spice
+	sed -e 's|^\.include cells/lpf_top.spice|.include $(CURDIR)/build/extract/lpf_top.spice|' \
+	    -e 's|^\.include \([a-z][a-z]*/\)|.include $(CURDIR)/\1|' \
+	    -e 's/^\.option num_threads=1$$/&\n.temp 27\n.param vdd=1.80/' \
+	    -e '/^alterparam fsig=4k/,/^rusage/d' benches/tran.sp > $(EXTRACT_RUN)/tran.sp
+	cd $(EXTRACT_RUN) && ngspice -b tran.sp > tran.log 2>&1
+	$(PYTHON) -m lpf.post tran1k --dir $(EXTRACT_RUN) | sed 's/^/extracted tt /'
 
 # ------------------------------------------------------------------
 # Sign-off
