@@ -60,7 +60,7 @@ layout:
 # The 1 kHz run takes the filter's own cells with the merged extraction in
 # place of lpf_int1, from copies of the deck and the top cell under build/.
 extract: layout
-	$(SIGNOFF) extract signoff/lpf_int1.toml lpf_int1
+	$(SIGNOFF) extract -D merged= signoff/lpf_int1.toml lpf_int1
 	$(PYTHON) layout/merge_units.py build/extracted/lpf_int1.spice \
 	    build/extract/lpf_int1.spice
 	mkdir -p $(EXTRACT_RUN)

@@ -157,7 +157,7 @@ foreach {kind spec} $kinds {
 set res_cell [magic::gencell_makecell sky130::sky130_fd_pr__res_high_po_1p41 \
     w 1.41 l 50 guard 1]
 set miller_cell [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 \
-    w 7 l 7 nx 1 ny 1]
+    w 7 l 7 nx 1 ny 1 ccov $mim_cover]
 
 # Offsets read from the generator's cells: strips at a pitch of l + 0.29,
 # strip metal ending 0.155 (n) or 0.18 (p) below the diffusion, gate pads
@@ -390,6 +390,7 @@ foreach {name type units} $ota_rows {
     set plan [row_plan $type $units]
     set centre [expr {$y - [dict get $plan above]}]
     lassign [draw_row $name $type $units $centre] x1 y1 x2 y2
+    puts [format "lpf_ota row %-8s x %.2f .. %.2f  y %.2f .. %.2f" $name $x1 $x2 $y1 $y2]
     set ota_right [expr {max($ota_right, $x2)}]
     set y [expr {$y1 - $row_gap}]
 }

@@ -19,6 +19,11 @@ set mim_pitch_x   10.06
 set mim_pitch_y   8.6
 set tg_pitch      7.5
 
+# Magic extracts the top-plate metal 4 over the capm as wiring to the
+# bottom plate, on top of the model's own plate capacitance. The least
+# contact coverage that still holds one via4 keeps it small.
+set mim_cover     18
+
 set c1d1_y0       37.18
 set k21_y0        0.0
 set tg_y0         -46.5
@@ -81,7 +86,7 @@ source layout/draw.tcl
 set unit  [magic::gencell_makecell sky130::sky130_fd_pr__nfet_01v8 \
     w 8 l 8 nf 1 guard 0]
 set mim   [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 \
-    w 7 l 7 nx 1 ny 1]
+    w 7 l 7 nx 1 ny 1 ccov $mim_cover]
 set tgn   [magic::gencell_makecell sky130::sky130_fd_pr__nfet_01v8_lvt \
     w 4 l 0.15 nf 1 guard 0]
 set tgp   [magic::gencell_makecell sky130::sky130_fd_pr__pfet_01v8_lvt \
@@ -337,7 +342,9 @@ for {set r 0} {$r < $cin_rows} {incr r} {
         place $mim cin_${r}_$c $x $y
         set ring [expr {$r == 0 || $r == $cin_rows - 1 || $c == 0 || $c == $cin_cols - 1}]
         set centre [expr {$c == $cin_cols / 2 && $r == $cin_rows / 2}]
+        # Dummies keep a full top pad, which carries their metal 4 chain.
         if {$ring || $centre} {
+            rect m4 [expr {$x - 4.035}] [expr {$y - 3.305}] [expr {$x + 2.575}] [expr {$y + 3.305}]
             rect m4 [expr {$x + 2.5}] [expr {$y - 1.5}] [expr {$x + 4.0}] [expr {$y + 1.5}]
         }
         if {$ring} {
