@@ -2,6 +2,9 @@
 # lpf_ota.tcl   OTA 1 rows, spines and Miller capacitor array
 # ------------------------------------------------------------------
 
+# ------------------------------------------------------------------
+# Plan
+# ------------------------------------------------------------------
 # Units are um, in the coordinates of lpf_int1. The device rows sit
 # below the switch column and the K21 array, each in its own tap ring,
 # with gate tracks above and channel tracks below on metal 2. Every
@@ -16,6 +19,9 @@ set ring_margin   0.6
 set track_pitch   0.8
 set stripe_width  1.2
 
+# ccn comes first, right under the metal 5 spine of its top plates. ccp
+# must stay right of x = -0.2, so that its metal 5 run clears that spine
+# by the 1.6 um metal 5 spacing.
 set ota_spines {
     ccn VSS VDD J1 VVG ccp OUT1 IB tail foldl foldr gsink degl degr
     gn gp pleft vabn vabp vcasn nstk pstk
@@ -33,7 +39,7 @@ set miller_cols   19
 set miller_rows   22
 set extra_col0    4
 set extra_cols    11
-set ccn_spine_x   -3.4
+set ccn_spine_x   $ota_spine_x0
 set ccp_spine_x   190.0
 set ccn_drop_y    -40.0
 set ccp_drop_y    -32.0
@@ -65,8 +71,8 @@ set kinds {
 # ------------------------------------------------------------------
 # Rows, top first
 # ------------------------------------------------------------------
-# A unit is {kind gate strip-nets}; the strips run left to right, so
-# a unit of n fingers lists n + 1 nets. A bar is a tap stripe.
+# A unit is {kind gate strip-nets}. Its strips run left to right, so a
+# unit of n fingers lists n + 1 nets. A bar is a tap stripe.
 set pair_a  {pair J1  {tail foldl tail}}
 set pair_b  {pair VVG {tail foldr tail}}
 set pair_x  {pair VDD {VDD VDD VDD}}
@@ -165,7 +171,7 @@ set miller_cell [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 \
 proc unit_shape {kind} {
     global kinds
     if {$kind eq "res"} {
-        return [dict create half 27.855 top 1.48 bottom -1.48 pad_y -0.655 \
+        return [dict create half 27.855 top 1.48 bottom -1.48 strip_low -0.655 \
             strips {-26.0 26.0} gate {}]
     }
     lassign [dict get $kinds $kind] model w l fingers
@@ -181,7 +187,7 @@ proc unit_shape {kind} {
         half    [expr {$edge + ($p ? 0.325 : 0.27)}] \
         top     [expr {$w / 2.0 + ($p ? 0.325 : 0.305)}] \
         bottom  [expr {-$w / 2.0 - ($p ? 0.49 : 0.335)}] \
-        pad_y   [expr {-$w / 2.0 - ($p ? 0.18 : 0.155)}] \
+        strip_low   [expr {-$w / 2.0 - ($p ? 0.18 : 0.155)}] \
         strips  $strips \
         gate    [list [expr {-$edge + 0.165}] [expr {$edge - 0.165}] \
                       $gate_low [expr {$gate_low + 0.23}] \
@@ -313,11 +319,11 @@ proc draw_row {name type units y} {
         incr index
 
         # strips down to the channel tracks
-        set pad_y [expr {$y + [dict get $shape pad_y]}]
+        set strip_low [expr {$y + [dict get $shape strip_low]}]
         foreach offset [dict get $shape strips] net $nets {
             set sx [expr {$ux + $offset}]
             set ty [dict get $channel_y $net]
-            rect m1 [expr {$sx - 0.115}] $ty [expr {$sx + 0.115}] [expr {$pad_y + 0.05}]
+            rect m1 [expr {$sx - 0.115}] $ty [expr {$sx + 0.115}] [expr {$strip_low + 0.05}]
             via1 $sx $ty
             reach_right reach $net $sx
         }
@@ -337,7 +343,7 @@ proc draw_row {name type units y} {
     set right [expr {$x - $unit_gap + $ring_margin}]
     set left  $ota_rows_x0
 
-    # tap ring and stripes, joined to the body track at the left
+    # tap ring and stripes, joined to the body track at both ends
     if {$type eq "p"} {
         setbox $left $ring_bottom $right $ring_top
         sky130::nwell_draw
