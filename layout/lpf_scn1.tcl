@@ -372,9 +372,8 @@ for {set r 0} {$r < $cin_rows} {incr r} {
     }
 }
 
-# Top plates join on metal 5 along each row, where the metal 4 pads
-# shield them from the bottom plates. Metal 4 tracks between the rows
-# gave about 60 fF of fringe to the bottom plates.
+# Top plates join on metal 5 along each row. With full top pads, metal 4
+# tracks between the rows gave about 60 fF of fringe to the bottom plates.
 for {set r 1} {$r <= $last_row} {incr r} {
     hwire m5 [cin_y $r] 1.6 [expr {[cin_x 1] - 1.6}] [expr {$tcin_x + 0.8}]
 }
