@@ -5,7 +5,12 @@ PYTHON  ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: install test typical corners crossings twin floor check
+MAGIC   ?= magic
+MAGICRC ?= $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
+EXTRACT_RUN := build/extract/tran_tt
+
+.PHONY: install test typical corners crossings twin floor layout extract check
 
 install:
 	$(PYTHON) -m pip install --quiet -e .
@@ -39,6 +44,35 @@ floor: install
 	mkdir -p build/floor
 	cd build/floor && ngspice -b ../../benches/floor.sp > floor.log
 	$(PYTHON) -m lpf.post floor --dir build/floor
+
+# ------------------------------------------------------------------
+# Layout
+# ------------------------------------------------------------------
+layout:
+	mkdir -p build/layout
+	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/lpf_int1.tcl \
+	    > build/layout/lpf_int1.log 2>&1
+	test -s build/layout/lpf_int1.gds
+	$(KLAYOUT_PYTHON) layout/plot_layout.py build/layout/lpf_int1.gds lpf_int1 \
+	    doc/layout_lpf_int1.png 500
+	$(PYTHON) layout/lvs_netlist.py lpf_int1 build/lvs/lpf_int1.spice
+
+# The 1 kHz run takes the filter's own cells with the merged extraction in
+# place of lpf_int1, from copies of the deck and the top cell under build/.
+extract: layout
+	$(SIGNOFF) extract -D merged= signoff/lpf_int1.toml lpf_int1
+	$(PYTHON) layout/merge_units.py build/extracted/lpf_int1.spice \
+	    build/extract/lpf_int1.spice
+	mkdir -p $(EXTRACT_RUN)
+	sed -e 's#^\.include \(lpf_int[23]\|lpf_scn[23]\)#.include $(CURDIR)/cells/\1#' \
+	    -e 's#^\.include lpf_int1.spice#.include $(CURDIR)/build/extract/lpf_int1.spice#' \
+	    -e '/^\.include lpf_scn1/d' cells/lpf_top.spice > build/extract/lpf_top.spice
+	sed -e 's|^\.include cells/lpf_top.spice|.include $(CURDIR)/build/extract/lpf_top.spice|' \
+	    -e 's|^\.include \([a-z][a-z]*/\)|.include $(CURDIR)/\1|' \
+	    -e 's/^\.option num_threads=1$$/&\n.temp 27\n.param vdd=1.80/' \
+	    -e '/^alterparam fsig=4k/,/^rusage/d' benches/tran.sp > $(EXTRACT_RUN)/tran.sp
+	cd $(EXTRACT_RUN) && ngspice -b tran.sp > tran.log 2>&1
+	$(PYTHON) -m lpf.post tran1k --dir $(EXTRACT_RUN) | sed 's/^/extracted tt /'
 
 # ------------------------------------------------------------------
 # Sign-off
