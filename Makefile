@@ -8,9 +8,8 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 MAGIC   ?= magic
 MAGICRC ?= $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
-EXTRACT_RUN := build/extract/tran_tt
 
-.PHONY: install test typical corners crossings twin floor layout extract check
+.PHONY: install test typical corners crossings twin floor layout netlist extract check
 
 install:
 	$(PYTHON) -m pip install --quiet -e .
@@ -57,27 +56,21 @@ layout:
 	    doc/layout_lpf_int1.png 500
 	$(PYTHON) layout/lvs_netlist.py lpf_int1 build/lvs/lpf_int1.spice
 
-# The 1 kHz run takes the filter's own cells with the merged extraction in
-# place of lpf_int1, from copies of the deck and the top cell under build/.
-extract: layout
+# signoff extract hands back the merged netlist once it exists, so merged is
+# cleared here to get Magic's own flat netlist.
+netlist: layout
 	$(SIGNOFF) extract -D merged= signoff/lpf_int1.toml lpf_int1
+	mkdir -p build/extract
 	$(PYTHON) layout/merge_units.py build/extracted/lpf_int1.spice \
 	    build/extract/lpf_int1.spice
-	mkdir -p $(EXTRACT_RUN)
-	sed -e 's#^\.include \(lpf_int[23]\|lpf_scn[23]\)#.include $(CURDIR)/cells/\1#' \
-	    -e 's#^\.include lpf_int1.spice#.include $(CURDIR)/build/extract/lpf_int1.spice#' \
-	    -e '/^\.include lpf_scn1/d' cells/lpf_top.spice > build/extract/lpf_top.spice
-	sed -e 's|^\.include cells/lpf_top.spice|.include $(CURDIR)/build/extract/lpf_top.spice|' \
-	    -e 's|^\.include \([a-z][a-z]*/\)|.include $(CURDIR)/\1|' \
-	    -e 's/^\.option num_threads=1$$/&\n.temp 27\n.param vdd=1.80/' \
-	    -e '/^alterparam fsig=4k/,/^rusage/d' benches/tran.sp > $(EXTRACT_RUN)/tran.sp
-	cd $(EXTRACT_RUN) && ngspice -b tran.sp > tran.log 2>&1
-	$(PYTHON) -m lpf.post tran1k --dir $(EXTRACT_RUN) | sed 's/^/extracted tt /'
+
+extract: install netlist
+	$(SIGNOFF) sim signoff/lpf.toml tran --corner tt --samples 0 --out build/extract/tran
 
 # ------------------------------------------------------------------
 # Sign-off
 # ------------------------------------------------------------------
-check: test
+check: test netlist
 	for config in $(CONFIGS); do \
 	    $(SIGNOFF) run $$config || exit 1; \
 	done

@@ -22,11 +22,6 @@ def tran_figures(folder):
             ("overdrive_v", f"{measure.overdrive_v([run_1k, run_4k]):.4f}")]
 
 
-def tran1k_figures(folder):
-    gain_db, thd_db = measure.gain_thd(read_wave(folder / "tran1k.txt"))
-    return [("gain_db", f"{gain_db:.4f}"), ("thd_db", f"{thd_db:.4f}")]
-
-
 def twin_figures(folder):
     thd_mos_db, thd_mim_db, thd_excess_db = measure.twin_thd(read_wave(folder / "twin.txt"))
     return [("thd_mos_db",    f"{thd_mos_db:.4f}"),
@@ -49,7 +44,7 @@ def ota_figures(folder):
             [(f"gain{index}_db", f"{gain:.3f}") for index, gain in gains.items()])
 
 
-BENCHES = {"tran": tran_figures, "tran1k": tran1k_figures, "twin": twin_figures, "startup": startup_figures,
+BENCHES = {"tran": tran_figures, "twin": twin_figures, "startup": startup_figures,
            "floor": floor_figures, "ota": ota_figures}
 
 
