@@ -162,3 +162,19 @@ sinks in triode at ff_hot. With the kept OTA, the noise bench reads 77.13 dB
 at ff_hot, 79.25 dB at tt and 81.57 dB at ss_cold, and the 1 kHz tran run
 reads a THD of -91.73 dB at tt, -90.75 dB at ss_cold and -94.55 dB at ff_hot
 at 231.4 uW (tt, schematic).
+
+6. Gain of the extracted section
+================================
+
+The first drawn lpf_int1 read a 1 kHz gain of +0.304 dB at tt (the 1 kHz
+tran with the merged extraction in place), above the +0.2 dB limit, against
+-0.131 dB on the schematic. Magic extracts the overlap of metal 4 and metal 3
+under every MIM top pad as a capacitance through the capm, which in silicon
+screens it: 4.86 fF a unit with the generator's full top pad, on top of the
+kit's own plate and perimeter capacitance. CIN came out 5.4 % high and the
+Miller capacitors 4.5 % high. Every active MIM unit now uses the least top
+pad that still holds one via (``ccov 18`` in the generator), and the unit
+counts are unchanged. The same run then read +0.068 dB at tt, and scratch
+decks with the corner headers read +0.038 dB at ss_cold and +0.101 dB at
+ff_hot. The remaining rise of about 0.2 dB over the schematic is mostly the
+2.7 % of CIN that Magic still adds (217 fF between TCIN and BCIN).
