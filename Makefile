@@ -17,11 +17,11 @@ test: install
 # Simulation
 # ------------------------------------------------------------------
 typical: install
-	$(SIGNOFF) sim signoff/lpf.toml tran --corner tt
+	$(SIGNOFF) sim signoff/lpf.toml tran --corner tt --samples 0
 
 corners: install
 	for corner in tt ss_cold ff_hot; do \
-	    $(SIGNOFF) sim signoff/lpf.toml tran --corner $$corner || exit 1; \
+	    $(SIGNOFF) sim signoff/lpf.toml tran --corner $$corner --samples 0 || exit 1; \
 	done
 	$(SIGNOFF) sim signoff/lpf.toml tran --corner tt --samples 10
 
