@@ -5,7 +5,7 @@ PYTHON  ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: install test typical corners twin floor check
+.PHONY: install test typical corners twin steady floor check
 
 install:
 	$(PYTHON) -m pip install --quiet -e .
@@ -27,6 +27,9 @@ corners: install
 
 twin:
 	$(PYTHON) cells/make_twin.py
+
+steady:
+	$(PYTHON) -m lpf.steady
 
 floor: install
 	mkdir -p build/floor

@@ -34,8 +34,9 @@ rclk refclk clk 50
 xload vout 0 sky130_fd_pr__cap_mim_m3_1 w=7 l=7 mult=49 m=49
 
 * ------------------------------------------------------------------
-* Replica unit for the overdrive, channel at VVG
+* Replica units for the overdrive and the start state
 * ------------------------------------------------------------------
 xrep  repch repg repch 0 sky130_fd_pr__nfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xrepm repch 0 sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 vrepg repg  0 1.37
 vrepc repch 0 0.2

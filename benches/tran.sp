@@ -9,6 +9,7 @@ digit-lowpass transient, 1 kHz and 4 kHz tones
 .include cells/lpf_bias.spice
 .include cells/lpf_top.spice
 .include benches/fixture.spice
+.include benches/steady.spice
 
 .option num_threads=1
 .param fsig=1k
@@ -25,19 +26,40 @@ rsig vsig vin 600
 * ------------------------------------------------------------------
 xdut vdd 0 clk vin vout ibias vcm vvg vl1 vl2 lpf_top
 
-* The transient starts at the levels, because the slowest pole needs 1.6 ms
-* to settle from there and several times that from an operating point.
-.ic v(xdut.v1)=1.37 v(xdut.v2)=1.37 v(vout)={vdd/2}
+* ------------------------------------------------------------------
+* Start state
+* ------------------------------------------------------------------
+* Each run starts from the linear ladder's steady state on its tone, so only
+* the transistors' residue has to settle. Nodes 1 and 2 scale with the
+* MIM-to-MOS unit ratio, which the control block measures first. The residue
+* still reads in the THD at ff_hot after 0.4 ms, so the pre-roll is 0.6 ms.
+.param mimratio  = 0.21
+.param tone_v1   = {fsig > 2k ? start_v1_4k   : start_v1_1k}
+.param tone_v2   = {fsig > 2k ? start_v2_4k   : start_v2_1k}
+.param tone_vout = {fsig > 2k ? start_vout_4k : start_vout_1k}
+.ic v(xdut.v1)={1.37 + asig*mimratio*tone_v1} v(xdut.v2)={1.37 + asig*mimratio*tone_v2}
+.ic v(vout)={vdd/2 + asig*tone_vout}
 .ic v(xdut.j1)=0.2 v(xdut.j2)=0.2 v(xdut.j3)=0.2
 
 .control
 save v(vsig) v(vout) v(xdut.v1) v(xdut.v2) v(xdut.j1) v(xdut.j2)
 save v(xdut.p1) v(xdut.p2) v(vdd) i(vdd) i(vbsup) @m.xrep.msky130_fd_pr__nfet_01v8[vth]
+save @m.xrep.msky130_fd_pr__nfet_01v8[cgg]
 set wr_singlescale
 set wr_vecnames
 
-* 1 kHz, 256 samples after 1.6 ms
-tran 20n 3.6m 1.6m
+* MIM-to-MOS unit ratio
+* The replica's cgg reads zero at the first time point, so the last is used.
+tran 20n 20n
+let mos_unit = @m.xrep.msky130_fd_pr__nfet_01v8[cgg]
+let mim_unit = @c.xrepm.c1[capacitance]
+let ratio = mim_unit / mos_unit[length(mos_unit) - 1]
+echo MIM-to-MOS unit ratio $&ratio
+alterparam mimratio = $&ratio
+reset
+
+* 1 kHz, 256 samples after 0.6 ms
+tran 20n 2.6m 0.6m
 let vout = v(vout)
 let v1 = v(xdut.v1)
 let v2 = v(xdut.v2)

@@ -10,6 +10,7 @@ digit-lowpass MOS filter against its all-MIM twin
 .include cells/lpf_top_mos.spice
 .include cells/lpf_top_mim.spice
 .include benches/fixture.spice
+.include benches/steady.spice
 
 .option num_threads=1
 
@@ -46,14 +47,37 @@ vclkm  refclkm 0 pulse(0 {vdd} 0 2n 2n 3.9043u 7.8125u)
 rclkm  refclkm clkm 50
 xloadm voutm 0 sky130_fd_pr__cap_mim_m3_1 w=7 l=7 mult=49 m=49
 
-.ic v(xdut.v1)=1.37 v(xdut.v2)=1.37 v(vout)={vdd/2}
+* ------------------------------------------------------------------
+* Start state
+* ------------------------------------------------------------------
+* Both filters start from the linear ladder's steady state on the tone. The
+* MOS filter's nodes 1 and 2 scale with the MIM-to-MOS unit ratio, which the
+* control block measures first, and the twin's follow from plate areas. The
+* pre-roll is that of the tran bench.
+.param mimratio = 0.21
+.ic v(xdut.v1)={1.37 + 0.507*mimratio*start_v1_1k} v(xdut.v2)={1.37 + 0.507*mimratio*start_v2_1k}
+.ic v(vout)={vdd/2 + 0.507*start_vout_1k}
 .ic v(xdut.j1)=0.2 v(xdut.j2)=0.2 v(xdut.j3)=0.2
-.ic v(xmim.v1)=1.37 v(xmim.v2)=1.37 v(voutm)={vdd/2}
+.ic v(xmim.v1)={1.37 + 0.507*twin_v1_1k} v(xmim.v2)={1.37 + 0.507*twin_v2_1k}
+.ic v(voutm)={vdd/2 + 0.507*twin_vout_1k}
 .ic v(xmim.j1)=0.2 v(xmim.j2)=0.2 v(xmim.j3)=0.2
 
 .control
 save v(vsig) v(xdut.p1) v(vout) v(xmim.p1) v(voutm)
-tran 20n 3.6m 1.6m
+save @m.xrep.msky130_fd_pr__nfet_01v8[cgg]
+
+* MIM-to-MOS unit ratio
+* The replica's cgg reads zero at the first time point, so the last is used.
+tran 20n 20n
+let mos_unit = @m.xrep.msky130_fd_pr__nfet_01v8[cgg]
+let mim_unit = @c.xrepm.c1[capacitance]
+let ratio = mim_unit / mos_unit[length(mos_unit) - 1]
+echo MIM-to-MOS unit ratio $&ratio
+alterparam mimratio = $&ratio
+reset
+
+* 1 kHz, 256 samples after 0.6 ms
+tran 20n 2.6m 0.6m
 let p1 = v(xdut.p1)
 let p1m = v(xmim.p1)
 let vout = v(vout)
