@@ -77,12 +77,15 @@ it. A run named "not built" has no result yet and stands on the pending list
      - A 6 ms run with separate MOS units takes about 12 minutes, so CI
        would need 300 CPU-minutes.
      - serious
-     - 3.6 ms runs from .ic at the levels, one kit device with m for each
-       capacitor, mismatch on the gain row only, faults on short benches.
+     - Runs start from the linear ladder's steady state on each tone (.ic),
+       so 0.6 ms of pre-roll precedes the 2 ms record. One kit device with m
+       for each capacitor, mismatch on the gain row only, faults on short
+       benches.
      - CPU time of one tran run and the CI wall time, recorded with each
-       change. One tran run (1 kHz and 4 kHz, schematic) took 478 s of CPU
-       at tt, and
-       .ci/run on a clean clone took 1821 s on 8 cores.
+       change. One tran run (1 kHz and 4 kHz, schematic) takes 538 s of
+       CPU at tt. At ss_cold it took 697 s with 1.6 ms of pre-roll from the
+       levels and takes 540 s from the steady state. .ci/run on a clean
+       clone took 1821 s on 8 cores before the start state.
    * - R8
      - Harmonics of the MOS residual and of the twin can add in phase, so a
        -75 dB residual on a -72 dB twin reads 4.6 dB of excess.
@@ -161,3 +164,16 @@ These cases were not in the plan and were found on the transistor filter.
        which is the node that is sampled, and fails when that noise has not
        fallen 30 dB by the end of its sweep.
      - dr_inband row; tests/test_noise.py.
+   * - T3
+     - Started from the linear ladder's steady state, a tran run still
+       carries a residue that decays with the slowest pole, because the
+       start state leaves out the harmonics and the level offsets. With
+       0.4 ms of pre-roll the THD at ff_hot read -90.01 dB against
+       -94.55 dB after 1.6 ms from the levels.
+     - serious
+     - The tran and twin benches keep 0.6 ms of pre-roll. At tt, ss_cold
+       and ff_hot that holds the gain within 0.0001 dB, the THD within
+       0.7 dB, the overdrive within 0.1 mV and the power within 0.1 uW of
+       the runs with 1.6 ms from the levels.
+     - thd_1k row; the comparison runs are `signoff sim signoff/lpf.toml
+       tran --corner CORNER --samples 0`, one a corner and pre-roll.
