@@ -9,7 +9,7 @@ MAGIC   ?= magic
 MAGICRC ?= $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
-.PHONY: install test typical corners crossings twin floor layout netlist extract check
+.PHONY: install test typical corners crossings twin steady floor layout netlist extract check
 
 install:
 	$(PYTHON) -m pip install --quiet -e .
@@ -21,11 +21,11 @@ test: install
 # Simulation
 # ------------------------------------------------------------------
 typical: install
-	$(SIGNOFF) sim signoff/lpf.toml tran --corner tt
+	$(SIGNOFF) sim signoff/lpf.toml tran --corner tt --samples 0
 
 corners: install
 	for corner in tt ss_cold ff_hot; do \
-	    $(SIGNOFF) sim signoff/lpf.toml tran --corner $$corner || exit 1; \
+	    $(SIGNOFF) sim signoff/lpf.toml tran --corner $$corner --samples 0 || exit 1; \
 	done
 	$(SIGNOFF) sim signoff/lpf.toml tran --corner tt --samples 10
 
@@ -38,6 +38,9 @@ crossings: install
 
 twin:
 	$(PYTHON) cells/make_twin.py
+
+steady:
+	$(PYTHON) -m lpf.steady
 
 floor: install
 	mkdir -p build/floor

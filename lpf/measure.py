@@ -11,7 +11,7 @@ from lpf import LpfError
 # ------------------------------------------------------------------
 
 SAMPLE_LEAD_S  = 20e-9
-TONE_SAMPLES   = 256
+TONE_SAMPLES   = 128
 HARMONICS      = range(2, 11)
 COHERENCE_DB   = -100.0
 RAMP_FRACTION  = 0.99

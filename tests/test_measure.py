@@ -182,8 +182,8 @@ def test_incoherent_record_fails(tmp_path):
 
 
 def test_short_record_fails(tmp_path):
-    wave = read_wave(write_wave(tmp_path / "tran1k.txt", tran_record(periods=200)))
-    with pytest.raises(LpfError, match="256 needed"):
+    wave = read_wave(write_wave(tmp_path / "tran1k.txt", tran_record(periods=100)))
+    with pytest.raises(LpfError, match="128 needed"):
         measure.gain_thd(wave)
 
 
@@ -226,7 +226,7 @@ def test_power_whole_periods(tmp_path):
     # 30 uA more while p1 is high, and a large draw outside the window to catch a wrong span
     record["idd"] = 50e-6 + 30e-6 * record["p1"] / VDD
     record["idd"][time < START + 1e-6] = 500e-6
-    record["idd"][time > START + 256 * PERIOD] = 500e-6
+    record["idd"][time > START + measure.TONE_SAMPLES * PERIOD] = 500e-6
     wave = read_wave(write_wave(tmp_path / "tran1k.txt", record))
 
     expected = 1e6 * VDD * (50e-6 + 30e-6 * FALL / PERIOD + 5e-6)
