@@ -79,14 +79,17 @@ it. A run named "not built" has no result yet and stands on the pending list
        would need 300 CPU-minutes.
      - serious
      - Runs start from the linear ladder's steady state on each tone (.ic),
-       so 0.6 ms of pre-roll precedes the 2 ms record. One kit device with m
-       for each capacitor, mismatch on the gain row only, faults on short
+       so 0.6 ms of pre-roll precedes a 1 ms record of one period at 1 kHz,
+       and 0.3 ms precedes one period at 4 kHz. One kit device with m for
+       each capacitor, mismatch on the gain row only, faults on short
        benches.
      - CPU time of one tran run and the CI wall time, recorded with each
-       change. One tran run (1 kHz and 4 kHz, schematic) takes 538 s of
-       CPU at tt. At ss_cold it took 697 s with 1.6 ms of pre-roll from the
-       levels and takes 540 s from the steady state. .ci/run on a clean
-       clone took 1821 s on 8 cores before the start state.
+       change. One tran run (1 kHz and 4 kHz) took 478 s of CPU at tt on
+       the schematic with 1.6 ms of pre-roll from the levels, and takes
+       308 s with the extracted section, the steady start and the
+       one-period records (``make typical``). .ci/run on a clean clone took
+       1821 s on 8 cores before the start state; the closing note of each
+       change gives the current time.
    * - R8
      - Harmonics of the MOS residual and of the twin can add in phase, so a
        -75 dB residual on a -72 dB twin reads 4.6 dB of excess.
@@ -120,10 +123,18 @@ it. A run named "not built" has no result yet and stands on the pending list
        configuration is of kind models and judges schematics. Wiring that
        adds 0.3 pF across CIN would raise the gain by 0.34 dB unseen.
      - serious
-     - A configuration of kind analog for the drawn lpf_int1, running the
-       whole filter with the extracted section and holding gain, mismatch
-       and THD there, with the layout fault. Not built yet.
-     - Pending (extracted-section).
+     - lpf_int1 is drawn (layout/lpf_int1.tcl) and signoff/lpf.toml gives
+       it its layout key with ``extracted =`` the merged extraction that
+       ``make netlist`` writes, so the tran, stab and startup benches of
+       every corner and mismatch sample run the drawn section; each run's
+       cells.spice names "lpf_int1, extracted by the project".
+       signoff/lpf_int1.toml, of kind analog, holds its DRC, LVS, the int1
+       bench and the layout fault (an input-pair unit swapped, caught by
+       LVS). The case held: the first drawn section read +0.304 dB at tt,
+       above the +0.2 dB limit, where the schematic reads -0.131 dB (design
+       failure notes, item 6).
+     - gain_1k, gain_1k_mismatch and thd_1k rows of signoff/lpf.toml;
+       drc, lvs and int1_pm of signoff/lpf_int1.toml.
    * - S2
      - The overdrive row read at 1 kHz sees nodes 1 and 2 swing 0.22 of the
        output, against 0.32 near 4 kHz, so a design 0.06 V short of the
@@ -176,8 +187,48 @@ These cases were not in the plan and were found on the transistor filter.
        and ff_hot that holds the gain within 0.0001 dB, the THD within
        0.7 dB, the overdrive within 0.1 mV and the power within 0.1 uW of
        the runs with 1.6 ms from the levels.
-     - thd_1k row; the comparison runs are `signoff sim signoff/lpf.toml
-       tran --corner CORNER --samples 0`, one a corner and pre-roll.
+       The 1 kHz record was then cut to one period of the tone (128
+       samples, 1 ms) and the 4 kHz record to one period after 0.3 ms.
+       Against the 2 ms record, the gain held within 0.0004 dB and the
+       overdrive within 0.1 mV; the THD read -89.32 dB against -89.90 dB
+       at tt and -84.86 dB against -85.37 dB at ff_hot with the extracted
+       section, and -92.06 dB against -91.73 dB at tt and -91.64 dB
+       against -90.75 dB at ss_cold on the schematic.
+     - thd_1k row; the comparison runs are ``signoff sim signoff/lpf.toml
+       tran --corner CORNER --samples 0``, one a corner and record, in
+       scratch copies of this revision.
+   * - T4
+     - In ten mismatch samples at ss_cold with the extracted section, the
+       tran bench's THD read -58.2 dB to -74.7 dB against -87.05 dB for the
+       nominal run. The harmonics 2 to 5 stood at nearly one level and a
+       slow drift fitted most of the residue, so the sample was still
+       settling from its start state in its one-period record. The start
+       state holds the nominal levels, not the sample's offsets, which is
+       the likely cause; it was not tested further.
+     - minor
+     - No row reads THD in mismatch (the specification binds it at the
+       corners only), so the bench keeps its record and the README says
+       that the THD it prints for a sample is not a THD. Rerun with a 2 ms
+       record, two samples read -65.39 dB and -64.90 dB in the first
+       period and -90.51 dB and -88.23 dB in the second; their gain moved
+       by less than 0.0006 dB between the two.
+     - gain_1k_mismatch row (the gain is not moved); the settled THD of
+       the mismatch samples is finding R9.
+   * - T5
+     - The filter with the extracted lpf_int1 reads a THD 2 to 9 dB above
+       the schematic filter: -89.90 dB, -86.71 dB and -85.37 dB at tt,
+       ss_cold and ff_hot against -91.73 dB, -90.75 dB and -94.55 dB (2 ms
+       records). The wiring capacitance of 0.9 pF from J1 to V1 and OUT1,
+       in parallel with C1 only, was the first suspect, because a linear
+       part on one capacitor of node 1 breaks the charge mirror.
+     - minor
+     - None; the cause is not found. With those two capacitances taken out
+       of the merged extraction the ff_hot run read -85.40 dB against
+       -84.86 dB, so they are not the cause. The THD keeps 24.9 dB of
+       margin to the -60 dB row and 18.9 dB to the -66 dB stretch row.
+     - thd_1k row on the extracted section; the test run is ``signoff sim
+       signoff/lpf.toml tran --corner ff_hot --samples 0`` in a scratch
+       copy with the two capacitances commented out.
    * - V1
      - The in-band dynamic range at ff_hot read 74.29 dB against 76 dB. The
        folded-stage sinks of OTA 1 had a drain noise 2.5 times that of a
@@ -196,12 +247,42 @@ These cases were not in the plan and were found on the transistor filter.
      - Both targets pass ``--samples 0`` where one run is meant, and
        ``make corners`` runs the ten samples once, at tt.
      - The CPU time of ``make typical`` in the README.
+   * - V3
+     - A clean clone took 33 minutes on 8 cores and 159 CPU-minutes of CI,
+       before the extracted section and the model were added.
+     - serious
+     - The tran and twin benches start from the ladder's steady state
+       (T3) and record one period of each tone; the extracted section is
+       merged to one device with m for each unit array (P1);
+       ``make typical`` and ``make corners`` pass ``--samples 0``. One tran
+       run at tt with the extracted section now takes 308 s of CPU
+       (``/usr/bin/time make typical``, 5 min 11 s wall), against 478 s
+       on the schematic before. The 18 bench runs of the three corners
+       (tran, stab, startup, clkgen, ota, noise) took 2427 s of CPU and
+       13 minutes on 4 jobs.
+     - The wall and CPU time of ``/usr/bin/time .ci/run`` on a clean
+       clone, given in the closing note of each change: at most 30
+       minutes on 8 cores and 150 CPU-minutes.
    * - V4
      - The stab bench printed an error when an OTA output sat more than
        20 mV from its level, but no row read it.
      - minor
      - The bench prints level_error_mv as a figure.
      - The project's row stab_levels, at most 20 mV.
+   * - V5
+     - In the tt tran run the VDD current alternated between about 40 and
+       200 uA at every time step, the trapezoidal rule ringing on an ideal
+       supply, so the power figure could depend on the integration.
+     - minor
+     - None needed. At tt with the extracted section the power reads
+       231.5 uW with the trapezoidal rule, 231.4 uW with gear integration
+       (``.options method=gear``) and 231.5 uW with 1 ohm in series with
+       the supply. Gear integration reads a THD of -82.91 dB against
+       -89.32 dB, so the benches keep the trapezoidal rule, whose floor on
+       the linear ladder is -117.8 dB (``make floor``).
+     - power_tt row; the runs are ``signoff sim signoff/lpf.toml tran
+       --corner tt --samples 0`` in scratch copies with the one change
+       each.
    * - V6
      - Built output (lpf.egg-info) was tracked.
      - minor

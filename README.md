@@ -52,45 +52,96 @@ The ports of lpf_top are listed below.
 
 ## 3. Results
 
-Every figure below is from the schematic with transistors throughout (no
-layout is drawn yet), from `signoff sim signoff/lpf.toml BENCH --corner
-CORNER` runs of 2026-12-24 on this revision. The limits are the
-specification's; the last three rows are the project's own. Rows that are not
-met, and parts not built, are listed in signoff/pending.
+The input section lpf_int1 (OTA 1, its switches, the node-1 units of C1 and
+D1, the node-2 units of K21 and the CIN MIM units) is drawn. Every bench that
+holds the whole filter or the input section (tran, stab, startup) runs the
+merged extraction of that drawn section in place of its schematic, and each
+run's cells.spice names it "lpf_int1, extracted by the project". The other
+sections, the clock generator and the bias stay schematic. The last column
+says which netlist each figure ran on: "extracted" for the filter with the
+drawn lpf_int1, "schematic" for a bench of schematic cells alone.
 
-| Figure                        | Limit          | tt       | ss_cold  | ff_hot   | Bench   |
-|-------------------------------|----------------|----------|----------|----------|---------|
-| Gain at 1 kHz (dB)            | -0.4 to +0.2   | -0.1310  | -0.1303  | -0.1347  | tran    |
-| THD at 1 kHz, 1.0 Vpp (dB)    | at most -60    | -97.84   | -95.93   | -98.33   | tran    |
-| Lowest gate overdrive (V)     | at least 0.3   | 0.4323   | 0.3281   | 0.5261   | tran    |
-| Power (uW)                    | at most 250    | 231.2    | 202.0    | 262.7    | tran    |
-| THD above all-MIM twin (dB)   | at most 3      | 2.29     |          |          | twin    |
-| Dynamic range (dB), estimate  | at least 76    | 76.53    | 78.10    | 74.29    | noise   |
-| Least phase margin (deg)      | at least 55    | 65.5     | 78.9     | 60.6     | stab    |
-| Start-up settling (ms)        | at most 2      | 0.78     | 0.78     | 0.79     | startup |
-| Clock non-overlap (ns)        | at least 10    | 26.98    | 32.03    | 23.28    | clkgen  |
-| Least gain margin (dB)        | at least 10    | 38.5     | 33.4     | 39.1     | stab    |
-| Least OTA gain (dB)           | at least 70    | 90.8     | 86.8     | 79.0     | ota     |
-| OTA systematic offset (mV)    | within 1       | -0.076   | -0.053   | -0.529   | ota     |
+The figures of the three corners come from the run
+`signoff sim signoff/lpf.toml tran stab startup clkgen ota noise --corner
+tt,ss_cold,ff_hot --samples 0 -j 4 --out build/final` of 2026-12-24 on this
+revision (run "final"); the twin row from
+`signoff sim signoff/lpf.toml twin --corner tt --samples 0` (run
+"final_twin"). The limits are the specification's; the last four rows are
+the project's own. Rows that are not met, and parts not built, are listed in
+signoff/pending.
 
-Power is limited at tt only, and the twin is compared at tt only. The
-dynamic range at ff_hot misses its row and stands in signoff/pending with its
-attempts. In the twin run the MOS filter reads -99.15 dB and its all-MIM twin
--101.44 dB. The OTA's random offset is 0.90 mV (one sigma of ten mismatch
-samples at tt, ota bench). The THD floor of the transient settings, on a
-linear ladder with ideal parts, is -117.8 dB (`make floor`).
+| Figure                        | Limit          | tt       | ss_cold  | ff_hot   | Bench   | Netlist    |
+|-------------------------------|----------------|----------|----------|----------|---------|------------|
+| Gain at 1 kHz (dB)            | -0.4 to +0.2   | 0.0678   | 0.0383   | 0.1013   | tran    | extracted  |
+| THD at 1 kHz, 1.0 Vpp (dB)    | at most -60    | -89.32   | -87.05   | -84.86   | tran    | extracted  |
+| Lowest gate overdrive (V)     | at least 0.3   | 0.4290   | 0.3248   | 0.5232   | tran    | extracted  |
+| Power (uW)                    | at most 250    | 231.5    | 202.3    | 263.3    | tran    | extracted  |
+| THD above all-MIM twin (dB)   | at most 3      | TWINX    |          |          | twin    | schematic  |
+| Dynamic range (dB), estimate  | at least 76    | 79.25    | 81.57    | 77.13    | noise   | schematic  |
+| Least phase margin (deg)      | at least 55    | 64.9     | 71.2     | 63.9     | stab    | extracted  |
+| Start-up settling (ms)        | at most 2      | 0.79     | 0.79     | 0.80     | startup | extracted  |
+| Clock non-overlap (ns)        | at least 10    | 26.98    | 32.03    | 23.28    | clkgen  | schematic  |
+| Least gain margin (dB)        | at least 10    | 18.9     | 25.0     | 18.3     | stab    | extracted  |
+| OTA level in the stab bench (mV) | at most 20  | 0.039    | 0.042    | 0.089    | stab    | extracted  |
+| Least OTA gain (dB)           | at least 70    | 91.2     | 87.0     | 79.3     | ota     | schematic  |
+| OTA systematic offset (mV)    | within 1       | -0.039   | -0.042   | -0.088   | ota     | schematic  |
+
+Power is limited at tt only, and the twin is compared at tt only. The noise
+bench estimates the dynamic range from the schematic OTAs and the schematic
+unit counts; it does not read the extraction. Both halves of the twin run
+are schematic (cells/lpf_top_mos.spice and cells/lpf_top_mim.spice, written
+by cells/make_twin.py), because the twin row compares schematic transistors;
+in that run the MOS filter reads TWINM dB and its all-MIM twin TWINI dB. The
+82 dB stretch row of dynamic range is missed at every corner and stands in
+signoff/pending.
+
+In ten mismatch samples at ss_cold (run "offset_ss_cold",
+`signoff sim signoff/lpf.toml tran --corner ss_cold --samples 10`) the gain
+reads 0.0352 dB to 0.0402 dB. The OTA's random offset is 0.71 mV (one sigma
+of ten mismatch samples at tt, ota bench, run "final_ota_mc"). The THD
+figure that the tran bench prints for a mismatch sample is not a settled
+THD: a sample still settles from the start state, which holds the nominal
+levels, during its one-period record, and no row reads it (design review,
+finding T4; the settled THD of the samples is finding R9). The THD floor of the transient settings, on
+a linear ladder with ideal parts, is -117.8 dB (`make floor`).
+
+The extracted section reads 0.2 dB more gain than the schematic (-0.131 dB
+at tt on the schematic), mostly from the 2.7 % that Magic adds to CIN, and a
+THD 2 to 9 dB above the schematic's, whose cause is not found (design review,
+finding T5; design failure notes, item 6).
 
 The tran and twin benches start each tone from the linear ladder's steady
 state (benches/steady.spice, written by `make steady` from the unit counts),
 with nodes 1 and 2 scaled by the MIM-to-MOS unit ratio that the bench
-measures at its corner. The record then follows 0.6 ms of pre-roll in place
-of 1.6 ms from the levels. One tran run (1 kHz for 2.6 ms, then 4 kHz for
-1.2 ms) takes 538 s of CPU at tt.
+measures at its corner. After 0.6 ms of pre-roll the bench records one period
+of the 1 kHz tone (128 samples), then one period of a 4 kHz tone after 0.3 ms
+for the overdrive. One tran run at tt with the extracted section takes 308 s
+of CPU, and so does `make typical`, which is that one run
+(`/usr/bin/time make typical`: 308 s user, 5 min 11 s wall).
 
 The sampled VOUT spectrum of the tt run is drawn below (doc/spectrum_1k_tt.png,
-generated by lpf/plots.py from that run's tran1k.txt).
+generated by `python3 -m lpf.plots` from run "final"'s tran1k.txt at tt).
 
 ![VOUT spectrum at tt](doc/spectrum_1k_tt.png)
+
+### Layout of lpf_int1
+
+layout/lpf_int1.tcl draws the input section in Magic from the kit's device
+generators: the C1 and D1 units in one common-centroid array and the K21
+units in their own, each ringed by dummies; CIN's MIM units in a matched
+array; OTA 1 in rows with its input pair interdigitated and its mirrors
+matched, each row in its own guard ring; the 440 Miller MIM units above the
+MOS arrays. It measures 300.4 um by 433.9 um (130,370 um2), of which the OTA
+rows take about 42,200 um2. `signoff run signoff/lpf_int1.toml` judges its
+DRC, its LVS against the netlist that layout/lvs_netlist.py writes from the
+simulated cells, the extraction, the int1 bench (the section alone with both
+phases held, least phase margin 64.02 degrees at tt, 70.60 at ss_cold and
+63.07 at ff_hot in `signoff sim signoff/lpf_int1.toml int1 --corner
+tt,ss_cold,ff_hot --samples 0`, run "final_int1") and a planted layout fault (an input-pair unit swapped, caught by
+LVS). The picture below (doc/layout_lpf_int1.png) is written by
+layout/plot_layout.py in `make layout`.
+
+![Layout of lpf_int1](doc/layout_lpf_int1.png)
 
 ## 4. Use
 
@@ -102,10 +153,19 @@ in signoff/pending.
 ```
 make typical    # whole filter at tt with a 1 kHz tone, prints gain and THD
 make corners    # the same at tt, ss_cold and ff_hot, and ten mismatch samples at tt
+make crossings  # blocks and tran bench at five crossings of corners, once, outside CI
 make floor      # THD floor of the transient settings on a linear ideal ladder
 make steady     # start state of the tran and twin benches from the unit counts
-make check      # install, pytest, then signoff run on every configuration
+make twin       # all-MIM twin and the schematic MOS half of the twin bench
+make layout     # Magic draws lpf_int1: GDS, the layout picture and the LVS netlist
+make netlist    # make layout, then the extraction of lpf_int1 with its unit arrays merged
+make extract    # the 1 kHz tran at tt with the extracted lpf_int1 in place
+make check      # install, pytest, make netlist, then signoff run on every configuration
 ```
+
+`make netlist` must run after any change to the layout and before a sign-off
+run, because signoff/lpf.toml and signoff/lpf_int1.toml simulate the merged
+extraction that it writes under build/extract/.
 
 Both `make typical` and `make check` install the Python package and its
 dependencies (numpy, scipy, matplotlib, pytest) first.
@@ -115,6 +175,7 @@ dependencies (numpy, scipy, matplotlib, pytest) first.
 | Path            | Contents                                                    |
 |-----------------|-------------------------------------------------------------|
 | cells/          | subcircuits, one block a file; the all-MIM twin and its generator |
+| layout/         | Magic Tcl scripts of lpf_int1, the LVS netlist writer, the unit merger, the layout picture |
 | benches/        | ngspice decks and the noise command bench                   |
 | lpf/            | measurement code and noise estimate                         |
 | tests/          | pytest cases and the planted faults                         |
