@@ -103,8 +103,14 @@ it. A run named "not built" has no result yet and stands on the pending list
      - OTA output range 0.25 V to 1.56 V, random offset at most 1.5 mV and
        systematic offset at most 1 mV.
      - The project's rows ota_gain, ota_offset and ota_offset_random (ota
-       bench, 10 mismatch samples). The THD run on the worst-offset mismatch
-       sample at ss_cold, outside CI, is not run yet.
+       bench, 10 mismatch samples). Outside CI, the tran bench ran ten
+       mismatch samples at ss_cold with the extracted section and 1.6 ms of
+       pre-roll from the steady state (finding T4), in a scratch copy of
+       this revision with that one change. The worst-offset sample, whose
+       VOUT sits 11.0 mV below the nominal run's and whose J2 sits 1.5 mV
+       low, reads a THD of -86.03 dB and a gain of 0.0395 dB. The worst
+       THD of the ten is -82.18 dB, against -87.39 dB for the nominal run,
+       so the plan's measures hold there.
    * - R10
      - References at 1.37 V on an unpowered chip forward-bias the switch
        n-wells, and a 30 mV window fails a filter that starts correctly.
@@ -208,10 +214,10 @@ These cases were not in the plan and were found on the transistor filter.
      - minor
      - No row reads THD in mismatch (the specification binds it at the
        corners only), so the bench keeps its record and the README says
-       that the THD it prints for a sample is not a THD. Rerun with a 2 ms
-       record, two samples read -65.39 dB and -64.90 dB in the first
-       period and -90.51 dB and -88.23 dB in the second; their gain moved
-       by less than 0.0006 dB between the two.
+       that the THD it prints for a sample is not a settled THD. The same
+       ten samples with 1.6 ms of pre-roll in place of 0.6 ms (the same
+       levels in every sample, to 0.1 mV) read -82.18 dB to -90.47 dB, and
+       their gain moved by at most 0.0005 dB.
      - gain_1k_mismatch row (the gain is not moved); the settled THD of
        the mismatch samples is finding R9.
    * - T5

@@ -76,7 +76,7 @@ signoff/pending.
 | THD at 1 kHz, 1.0 Vpp (dB)    | at most -60    | -89.32   | -87.05   | -84.86   | tran    | extracted  |
 | Lowest gate overdrive (V)     | at least 0.3   | 0.4290   | 0.3248   | 0.5232   | tran    | extracted  |
 | Power (uW)                    | at most 250    | 231.5    | 202.3    | 263.3    | tran    | extracted  |
-| THD above all-MIM twin (dB)   | at most 3      | TWINX    |          |          | twin    | schematic  |
+| THD above all-MIM twin (dB)   | at most 3      | 1.26     |          |          | twin    | schematic  |
 | Dynamic range (dB), estimate  | at least 76    | 79.25    | 81.57    | 77.13    | noise   | schematic  |
 | Least phase margin (deg)      | at least 55    | 64.9     | 71.2     | 63.9     | stab    | extracted  |
 | Start-up settling (ms)        | at most 2      | 0.79     | 0.79     | 0.80     | startup | extracted  |
@@ -91,7 +91,7 @@ bench estimates the dynamic range from the schematic OTAs and the schematic
 unit counts; it does not read the extraction. Both halves of the twin run
 are schematic (cells/lpf_top_mos.spice and cells/lpf_top_mim.spice, written
 by cells/make_twin.py), because the twin row compares schematic transistors;
-in that run the MOS filter reads TWINM dB and its all-MIM twin TWINI dB. The
+in that run the MOS filter reads -93.21 dB and its all-MIM twin -94.47 dB. The
 82 dB stretch row of dynamic range is missed at every corner and stands in
 signoff/pending.
 
@@ -102,7 +102,9 @@ of ten mismatch samples at tt, ota bench, run "final_ota_mc"). The THD
 figure that the tran bench prints for a mismatch sample is not a settled
 THD: a sample still settles from the start state, which holds the nominal
 levels, during its one-period record, and no row reads it (design review,
-finding T4; the settled THD of the samples is finding R9). The THD floor of the transient settings, on
+finding T4). With 1.6 ms of pre-roll, in a scratch copy outside CI, the same
+ten samples read a settled THD of -82.18 dB to -90.47 dB, and the
+worst-offset sample -86.03 dB (design review, finding R9). The THD floor of the transient settings, on
 a linear ladder with ideal parts, is -117.8 dB (`make floor`).
 
 The extracted section reads 0.2 dB more gain than the schematic (-0.131 dB
