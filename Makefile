@@ -67,8 +67,10 @@ netlist: layout
 	$(PYTHON) layout/merge_units.py build/extracted/lpf_int1.spice \
 	    build/extract/lpf_int1.spice
 
+# The grep prints which netlist of lpf_int1 the run took, and fails without it.
 extract: install netlist
 	$(SIGNOFF) sim signoff/lpf.toml tran --corner tt --samples 0 --out build/extract/tran
+	grep -m1 "lpf_int1, extracted" build/extract/tran/spec/tran/tt/cells.spice
 
 # ------------------------------------------------------------------
 # Sign-off
