@@ -51,6 +51,18 @@ proc via3 {x y} {
 }
 
 # Tap ring and stripes through the kit's own contact procedures
+# Widens the span of a net, kept as its lowest and highest y in the two
+# global dicts named by lows and highs; the spines are drawn over it.
+proc reach {lows highs net y} {
+    upvar #0 $lows low $highs high
+    if {![dict exists $low $net] || $y < [dict get $low $net]} {
+        dict set low $net $y
+    }
+    if {![dict exists $high $net] || $y > [dict get $high $net]} {
+        dict set high $net $y
+    }
+}
+
 proc tap_ring {x1 y1 x2 y2} {
     setbox $x1 $y1 $x2 $y2
     sky130::subconn_guard_draw

@@ -210,15 +210,7 @@ proc ntap_stripe {x y1 y2} {
 # ------------------------------------------------------------------
 set ota_low  {}
 set ota_high {}
-proc ota_reach {net y} {
-    global ota_low ota_high
-    if {![dict exists $ota_low $net] || $y < [dict get $ota_low $net]} {
-        dict set ota_low $net $y
-    }
-    if {![dict exists $ota_high $net] || $y > [dict get $ota_high $net]} {
-        dict set ota_high $net $y
-    }
-}
+proc ota_reach {net y} { reach ota_low ota_high $net $y }
 
 proc ota_track {net y x_end} {
     global ota_spine_x

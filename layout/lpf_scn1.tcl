@@ -103,15 +103,7 @@ set spine_low  {}
 set spine_high {}
 set port_at    {}
 
-proc spine_reach {net y} {
-    global spine_low spine_high
-    if {![dict exists $spine_low $net] || $y < [dict get $spine_low $net]} {
-        dict set spine_low $net $y
-    }
-    if {![dict exists $spine_high $net] || $y > [dict get $spine_high $net]} {
-        dict set spine_high $net $y
-    }
-}
+proc spine_reach {net y} { reach spine_low spine_high $net $y }
 
 # Horizontal metal 2 from a spine to x_end, with the via on the spine
 proc track {net y width x_end} {
