@@ -243,8 +243,10 @@ These cases were not in the plan and were found on the transistor filter.
      - serious
      - Degenerated lvt sinks, the class-AB replica and the input pair
        resized, 2 x 22.5 pF Miller capacitors (design failure notes,
-       item 5). The noise bench reads 77.13 dB at ff_hot, 79.25 dB at tt
-       and 81.57 dB at ss_cold, at 231.4 uW (tt).
+       item 5). The noise bench (schematic OTA) reads 77.13 dB at ff_hot,
+       79.25 dB at tt and 81.57 dB at ss_cold in run "final" of the README,
+       and the filter draws 231.5 uW at tt there (tran bench, extracted);
+       the schematic filter drew 231.4 uW.
      - dr_inband row, every corner.
    * - V2
      - ``make typical`` ran the ten mismatch samples of the tran bench as
