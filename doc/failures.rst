@@ -178,3 +178,18 @@ counts are unchanged. The same run then read +0.068 dB at tt, and scratch
 decks with the corner headers read +0.038 dB at ss_cold and +0.101 dB at
 ff_hot. The remaining rise of about 0.2 dB over the schematic is mostly the
 2.7 % of CIN that Magic still adds (217 fF between TCIN and BCIN).
+
+7. THD of mismatch samples in the one-period record
+===================================================
+
+With the steady start and the one-period 1 kHz record, ten mismatch samples
+at ss_cold with the extracted section printed a THD of -58.2 dB to -74.7 dB
+against -87.05 dB for the nominal run (run "offset_ss_cold" of the README,
+``signoff sim signoff/lpf.toml tran --corner ss_cold --samples 10``). The
+harmonics stood at nearly one level and a slow drift fitted most of the
+residue: a sample still settles from the start state, which holds the
+nominal levels, during its record. The same samples with 1.6 ms of pre-roll
+read -82.18 dB to -90.47 dB, in a scratch copy with that one change. No row
+reads THD in mismatch and the gain moves by at most 0.0005 dB, so CI keeps
+0.6 ms; the README says that the THD printed for a sample is not a settled
+THD (design review, T4 and R9).
