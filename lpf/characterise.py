@@ -54,7 +54,8 @@ def switch_conductance(gate_v, pass_v, gn, vn, gp, vp):
 
 
 def switch_law(pass_v, resistance, gate_v):
-    """Fit of switch_conductance to the on-resistance, returned as GN, VN, GP, VP."""
+    """Fit of switch_conductance to the on-resistance, returned as GN, VN, GP, VP.
+    The fit weighs relative error, so the peak near mid-supply counts fully."""
     pass_v = np.asarray(pass_v, dtype=float)
     resistance = np.abs(np.asarray(resistance, dtype=float))
     if pass_v.shape != resistance.shape or pass_v.size < 8:
@@ -66,7 +67,8 @@ def switch_law(pass_v, resistance, gate_v):
     guess = [conductance.max() / gate_v, 0.5, conductance.max() / gate_v / 2, 0.5]
     try:
         fitted, _ = curve_fit(lambda v, *law: switch_conductance(gate_v, v, *law),
-                              pass_v, conductance, p0=guess, maxfev=20000)
+                              pass_v, conductance, p0=guess, sigma=conductance,
+                              maxfev=20000)
     except RuntimeError as error:
         raise LpfError(f"switch resistance fit failed: {error}") from None
     error = switch_conductance(gate_v, pass_v, *fitted) / conductance - 1
@@ -81,7 +83,7 @@ def switch_law(pass_v, resistance, gate_v):
 
 def unity_gain_hz(freq, gain):
     """First frequency at which the open-loop gain magnitude falls through 1."""
-    freq, gain = np.asarray(freq, dtype=float), np.abs(np.asarray(gain, dtype=float))
+    freq, gain = np.asarray(freq, dtype=float), np.abs(np.asarray(gain)).astype(float)
     if freq.shape != gain.shape or freq.size < 2 or np.any(np.diff(freq) <= 0):
         raise LpfError("gain needs increasing frequencies")
     crossing = np.flatnonzero((gain[:-1] >= 1) & (gain[1:] < 1))
