@@ -9,7 +9,8 @@ MAGIC   ?= magic
 MAGICRC ?= $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
-.PHONY: install test typical corners crossings twin steady floor layout netlist extract check
+.PHONY: install test typical corners crossings twin steady floor layout netlist extract check \
+        records response linearity temperature budget datasheet
 
 install:
 	$(PYTHON) -m pip install --quiet -e .
@@ -46,6 +47,47 @@ floor: install
 	mkdir -p build/floor
 	cd build/floor && ngspice -b ../../benches/floor.sp > floor.log
 	$(PYTHON) -m lpf.post floor --dir build/floor
+
+# ------------------------------------------------------------------
+# Long records of the model, outside CI
+# ------------------------------------------------------------------
+RECORDS      := build/records
+RECORD_PARAM := $(RECORDS)/tt/spec/model/tt/params.svh
+TEMPERATURES := -40,-15,10,35,60,85
+
+records: response linearity temperature
+
+# the model bench at tt characterises the blocks and writes the parameters
+$(RECORD_PARAM): build/extract/lpf_int1.spice
+	$(SIGNOFF) sim signoff/lpf.toml model --corner tt --samples 0 --out $(RECORDS)/tt
+
+response: install $(RECORD_PARAM)
+	$(PYTHON) -m lpf.records response --params $(RECORD_PARAM) \
+	    --folder $(RECORDS)/icarus --out doc/records/response_tt.csv
+
+linearity: install $(RECORD_PARAM)
+	$(PYTHON) -m lpf.records linearity --params $(RECORD_PARAM) \
+	    --folder $(RECORDS)/icarus --out doc/records/linearity_tt.csv
+
+temperature: install build/extract/lpf_int1.spice
+	$(SIGNOFF) sim signoff/lpf.toml model --corner tt --samples 0 \
+	    --at temp=$(TEMPERATURES) -j 3 --out $(RECORDS)/temperature
+	$(PYTHON) -m lpf.records temperature --runs $(RECORDS)/temperature/spec/model \
+	    --out doc/records/temperature.csv
+
+build/extract/lpf_int1.spice:
+	$(MAKE) netlist
+
+# ------------------------------------------------------------------
+# Budget and datasheet, from the last sign-off run
+# ------------------------------------------------------------------
+budget: install
+	$(PYTHON) -m lpf.budget --run build/signoff/lpf --corner tt
+
+datasheet: install
+	$(PYTHON) -m lpf.plots build/signoff/lpf/spec/tran/tt/tran1k.txt doc/spectrum_1k_tt.png \
+	    --label "1 kHz, 1.0 Vpp, extracted lpf_int1"
+	$(PYTHON) -m lpf.datasheet --run-dir build/signoff --records doc/records --out doc
 
 # ------------------------------------------------------------------
 # Layout
