@@ -33,7 +33,9 @@ it. A run named "not built" has no result yet and stands on the pending list
      - function_tt and gain_1k (tran bench); the planted fault
        tests/faults/d3_delayed.patch, which wires D3 delayed in lpf_scn3,
        must fail function_tt (it reads a gain of 6.92 dB at tt, tran bench,
-       schematic). The model's frequency response is not built.
+       schematic). The model's frequency response (``make response``,
+       doc/records/response_tt.csv) and the ripple and atten_8k rows of the
+       model bench, at every corner.
    * - R2
      - A plain resistor across C1 in the stability bench makes OTA 1 a
        follower at VVG, leaves C1 out of inversion and measures the wrong
@@ -64,8 +66,9 @@ it. A run named "not built" has no result yet and stands on the pending list
        phase at 0.6 MHz.
      - serious
      - Every loop crosses over at 0.45 MHz or more, OTA 3 at 0.8 MHz or more.
-     - The stab bench prints each loop's crossover (fc_*_mhz); thd_1k at
-       ss_cold and ff_hot.
+     - The stab bench prints each loop's crossover (fc_*_mhz) and the model
+       bench each OTA's unity-gain frequency under its integrating-phase
+       load (ota*_fu_mhz); thd_1k at ss_cold and ff_hot.
    * - R6
      - Noise-sized Miller capacitors push three equal OTAs to 244 uW.
      - serious
@@ -73,7 +76,8 @@ it. A run named "not built" has no result yet and stands on the pending list
        220 uW budget. The output stage needed 12 uA for a stable loop, so
        the filter draws 231.2 uW at tt (tran bench, schematic), over the
        budget and under the row.
-     - power_tt row. make budget is not built.
+     - power_tt row; ``make budget`` prints the OTA noise at each junction
+       against its Miller capacitance.
    * - R7
      - A 6 ms run with separate MOS units takes about 12 minutes, so CI
        would need 300 CPU-minutes.
@@ -346,8 +350,10 @@ cases below. Each is listed with what was done and the run that covers it.
        reads.
      - serious
      - The circuit fault wires D3 delayed in lpf_scn3, which stays
-       schematic.
-     - Faults check of signoff/lpf.toml (function_tt).
+       schematic. The model's fault types C3's unit count in lpf_scn3 as
+       102 for 201, which the model reads from the bench's netlist.
+     - Faults check of signoff/lpf.toml (function_tt for D3, atten_8k for
+       C3).
    * - P5
      - Estimated wire loads are ideal capacitors, which fail LVS.
      - minor
@@ -355,7 +361,71 @@ cases below. Each is listed with what was done and the run that covers it.
        writes the LVS netlist of lpf_int1 without them.
      - lvs of signoff/lpf_int1.toml.
 
-4. Crossings
+4. Findings on the model
+========================
+
+These cases came up while the behavioural model and its bench were built.
+The runs named are ``signoff sim signoff/lpf.toml model --samples 0`` at the
+corner given, with the extracted lpf_int1.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covering test or run
+   * - M1
+     - The linear ladder of the unit counts alone reads -0.1296 dB at 1 kHz
+       against +0.0678 dB for the transistors with the extracted section,
+       0.2 dB apart against the 0.1 dB model_gain row, because the
+       extraction adds 217 fF between CIN's plates and 0.90 pF between J1
+       and V1.
+     - serious
+     - The model bench reads every ladder capacitor from its netlist by its
+       plate nets and adds any capacitance that the extraction puts between
+       the two plates. The model then reads +0.0687 dB at tt.
+     - model_gain row at every corner (gain_error_db 0.001 dB at tt, run
+       "model_tt").
+   * - M2
+     - The first OTA deck hung the loaded loop and its open-loop copy on
+       one bias output, so each OTA ran at half its current and read a
+       unity-gain frequency of 0.38 MHz against 0.69 MHz.
+     - serious
+     - One OTA per bias output, the open-loop copies in a deck of their own.
+     - Model bench, ota1_fu_mhz 0.689 at tt (run "model_tt").
+   * - M3
+     - A quadratic in the passed level fitted the transmission gate's
+       on-resistance to within 76 % only, and the triode law, fitted on
+       conductance, to within 38.6 % at ss_cold, where both devices are
+       nearly off at mid-supply.
+     - minor
+     - The switch is modelled as its NMOS and PMOS in triode, fitted on
+       relative error, within 14 % at ss_cold and at -40 C. The switch
+       time constants are below 20 ns against a 3.9 us phase, so the model's
+       figures do not depend on it.
+     - The model bench fails when the fit is off by more than 20 %.
+   * - M4
+     - The model reads a 1 kHz THD of -113.3 dB at tt against -89.32 dB for
+       the transistors, so the distortion mechanism of the transistor
+       filter is not among the model's nonidealities (design review, T5).
+     - minor
+     - None. No row reads the model's THD; its THD records are the model's
+       own and say so.
+     - model_thd_db printed by the model bench; make budget prints the
+       model's distortion shares.
+   * - M5
+     - The OTA's falling slew rate under its load is about one sixth of its
+       rising one (0.046 V/us against 0.262 V/us for OTA 1 at tt), so large
+       falling steps at the output settle late in the phase.
+     - minor
+     - None in this revision. The model carries both rates, and the 1 kHz
+       and 4 kHz tran runs hold gain, THD and overdrive.
+     - Model bench, ota*_slew_fall_v_us at every corner.
+
+5. Crossings
 ============
 
 The blocks' shortest benches and the tran bench were run once, outside CI,
