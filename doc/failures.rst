@@ -193,3 +193,28 @@ read -82.18 dB to -90.47 dB, in a scratch copy with that one change. No row
 reads THD in mismatch and the gain moves by at most 0.0005 dB, so CI keeps
 0.6 ms; the README says that the THD printed for a sample is not a settled
 THD (design review, T4 and R9).
+
+8. Block characterisation of the model bench
+============================================
+
+The first OTA deck of the model bench closed each OTA in its
+integrating-phase loop through a 1e9 H inductor, as the noise bench does in
+.noise. In the transient for the slew the run stopped with "Timestep too
+small" at node xota1.tail, 3.8 us into the step, and the bench did not see
+it, because it only looked for lines that start with "Error". The loop is
+now closed at DC through 1 Gohm, and a deck log that holds "too small" or
+"aborted" fails the bench.
+
+The same deck hung each loaded OTA and its open-loop copy on one bias output,
+so both ran at half their current. OTA 1 read a unity-gain frequency of
+0.38 MHz and a falling slew rate of 0.023 V/us, against 0.69 MHz and
+0.046 V/us with its own bias. The open-loop copies now sit in a deck of their
+own.
+
+A quadratic in the passed level fitted the switch's on-resistance to within
+76 % only (191 ohm at 0.1 V, 785 ohm at 1.1 V, 424 ohm at 1.7 V, tt). The
+switch is now its NMOS and PMOS in triode, each linear in its own overdrive.
+Fitted on conductance this missed by 38.6 % at ss_cold, where both devices
+are nearly off at mid-supply (1.74 kohm at 0.9 V), and fitted on relative
+error it is within 14 % at every corner and at -40 C. The bench fails above
+20 %.
