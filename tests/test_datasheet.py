@@ -280,8 +280,6 @@ def write_signoff_runs(folder):
     config = lpf_config()
     lines = []
     for row in config.rows.values():
-        if row.bench == datasheet.MODEL_BENCH:
-            continue
         if row.low is not None and row.high is not None:
             level = (row.low + row.high) / 2
         else:
@@ -324,7 +322,8 @@ def test_whole_datasheet(tmp_path):
     assert "     - 306\n" in text
     assert f"     - {31 * PITCH_UM ** 2:,.0f}\n" in text
     assert f"     - 880\n     -  \n     - {880 * PITCH_UM ** 2:,.0f}\n" in text
-    assert "lpf:spec:ripple" in text
+    for key, _, _ in datasheet.read_pending(REPO / "signoff" / "pending"):
+        assert key in text
     for picture in ("response.png", "noise_density.png"):
         data = (out / picture).read_bytes()
         assert data[:8] == b"\x89PNG\r\n\x1a\n" and len(data) < 100_000
