@@ -85,6 +85,48 @@ signoff/pending.
 | OTA level in the stab bench (mV) | at most 20  | 0.039    | 0.042    | 0.089    | stab    | extracted  |
 | Least OTA gain (dB)           | at least 70    | 91.2     | 87.0     | 79.3     | ota     | schematic  |
 | OTA systematic offset (mV)    | within 1       | -0.039   | -0.042   | -0.088   | ota     | schematic  |
+| Ripple, 300 Hz to 3.0 kHz (dB) | at most 0.3   | 0.2273   | 0.2273   | 0.2266   | model   | model      |
+| Attenuation at 8 kHz (dB)     | at least 18    | 19.658   | 19.658   | 19.658   | model   | model      |
+| Model minus transistors, 1 kHz (dB) | within 0.1 | 0.0010 | 0.0001   | 0.0020   | model   | model, extracted |
+
+The last three rows come from the CI run of commit d25e0c4 (`bash .ci/run`
+on a clean clone, run "ci"), whose budget and datasheet are in
+doc/datasheet.rst (`make budget`, `make datasheet`).
+
+### Behavioural model
+
+model/lpf_model.sv is a real-number SystemVerilog model of the clocked
+ladder, run in Icarus Verilog. It steps the charge equations of the phase
+table once per phase. Each capacitor's charge comes from its node's unit
+charge function (a cubic fit of the MOS unit's gate capacitance), each OTA
+output solves its junction's charge balance through the OTA's static
+transfer and settles within the phase at its slew rates and the time
+constant of its unity-gain frequency, and CIN samples VIN through the source
+and switch resistance. The model bench (benches/model.py) characterises the
+OTAs under their integrating-phase loads, the MOS and MIM units and the
+switch at the corner, reads every unit count and the extraction's
+plate-to-plate capacitance from its netlist, runs the model, and runs its own
+transistor 1 kHz tone for the gain. In run "ci" the model reads a 1 kHz gain
+of 0.0687 dB at tt against 0.0678 dB on the transistors, and a 1 kHz THD of
+-113.3 dB against the transistors' -89.3 dB, so the model does not hold the
+transistor filter's distortion mechanism (design review, M4). The planted
+fault tests/faults/c3_count_swapped.patch types C3's count as 102 for 201 in
+lpf_scn3; the model then reads 14.843 dB of attenuation at 8 kHz and the
+atten_8k row fails.
+
+The long records are make targets outside CI, written to doc/records/ from a
+model bench run at tt (build/records). The response reads 0.1954 dB at
+10 Hz, -19.59 dB at 8 kHz and -63.37 dB at 63 kHz. The THD at 1 kHz is
+-113.75 dB at 1.0 Vpp and -84.77 dB at 1.8 Vpp, and the model clips at
+1.9 Vpp (-32.96 dB), where its OTA limits are the rails. Over -40 C to 85 C
+at tt the model gain moves from 0.0692 dB to 0.0678 dB, and the model bench's
+transistor tone from 0.0681 dB to 0.0657 dB.
+
+### Logic
+
+The IP has no synthesised logic. The clock generator is hand-written
+transistor SPICE, so the logic, OpenROAD and logic-fault items of the
+sign-off have nothing to judge.
 
 Power is limited at tt only, and the twin is compared at tt only. The noise
 bench estimates the dynamic range from the schematic OTAs and the schematic
@@ -163,6 +205,9 @@ make layout     # Magic draws lpf_int1: GDS, the layout picture and the LVS netl
 make netlist    # make layout, then the extraction of lpf_int1 with its unit arrays merged
 make extract    # the 1 kHz tran at tt with the extracted lpf_int1 in place
 make check      # install, pytest, make netlist, then signoff run on every configuration
+make budget     # noise, distortion and MIM-mismatch budget from the last sign-off run
+make datasheet  # doc/datasheet.rst and its plots from the last sign-off run
+make records    # long records of the model: response, linearity, temperature
 ```
 
 `make netlist` must run after any change to the layout and before a sign-off
@@ -182,4 +227,5 @@ dependencies (numpy, scipy, matplotlib, pytest) first.
 | lpf/            | measurement code and noise estimate                         |
 | tests/          | pytest cases and the planted faults                         |
 | signoff/        | configuration, locked limits, pending list                  |
-| doc/            | design review table and design failure notes                |
+| model/          | SystemVerilog model of the ladder and its Icarus testbench  |
+| doc/            | datasheet, design review table, design failure notes, long records |
