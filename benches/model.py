@@ -10,9 +10,7 @@ response and the 1 kHz tone, and runs its own transistor 1 kHz tone for the
 gain alone, with the extracted lpf_int1 wherever the netlist holds it.
 """
 
-import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
@@ -23,6 +21,7 @@ sys.path.insert(0, str(ROOT))
 
 from lpf import LpfError, measure                        # noqa: E402
 from lpf import model                                    # noqa: E402
+from lpf.bench import LOOPS, MIM_F, environment, run_deck   # noqa: E402
 from lpf.characterise import (slew_rates, switch_conductance, switch_law,   # noqa: E402
                               unit_polynomial, unity_gain_hz)
 from lpf.ladder import ladder_capacitors, upper_levels   # noqa: E402
@@ -38,17 +37,10 @@ AMPLITUDE  = 0.507
 STEP_V     = 0.12
 PULSE_US   = 8
 UNIT_GATES = np.round(np.arange(0.70, 1.7501, 0.05), 2)
-MIM_F      = 102.2e-15
 
 # the fixture's clock; about 30 ns of each half period is the phases' gap
 CLOCK_PERIOD = 7.8125e-6
 NONOVERLAP   = 30e-9
-
-# integrating-phase feedback (Cf) and junction (Cj) capacitance of each loop,
-# the noise bench's loads
-LOOPS = {1: (131.6e-12, 48e-12),
-         2: (117.0e-12, 38e-12),
-         3: (23.6e-12, 19e-12)}
 
 # Junction capacitance to ground besides the switched capacitors: the
 # integrating unit's channel-to-body depletion and the OTA input. Estimates,
@@ -60,27 +52,6 @@ JUNCTION_F = {1: 22e-12, 2: 19e-12, 3: 1.4e-12}
 # sooner than the THD that the tran bench reads.
 TONE_PREROLL = "0.3m"
 TONE_STOP    = "1.3m"
-
-
-def environment(name):
-    value = os.environ.get(name)
-    if not value:
-        sys.exit(f"model: {name} is not set; run this bench through signoff")
-    return value
-
-
-def run_deck(folder, name, body):
-    deck = folder / f"{name}.sp"
-    deck.write_text(body)
-    done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True,
-                          text=True, timeout=3600)
-    (folder / f"{name}.log").write_text(done.stdout + done.stderr)
-    errors = [line for line in (done.stdout + done.stderr).splitlines()
-              if re.match(r"\s*(Error|ERROR|Fatal)\b", line) or "too small" in line
-              or "aborted" in line]
-    if done.returncode or errors:
-        sys.exit(f"model: {name}.sp failed: {errors[:2] or done.returncode}; see {folder / name}.log")
-    return done.stdout
 
 
 def printed(text, name):
@@ -228,7 +199,7 @@ wrdata ota_step.txt {" ".join(f"v(out{i})" for i in LOOPS)}
 """
 
 
-def ota_parameters(folder, static, loop):
+def ota_parameters(folder, static):
     response = read_wave(folder / "ota_ac.txt", scale="frequency")
     step = read_wave(folder / "ota_step.txt")
     params = {}
@@ -287,9 +258,10 @@ wrdata tone.txt vsig vout p1 vdd
 
 
 def main():
-    folder = Path(environment("SIGNOFF_DIR"))
-    header, netlist = environment("SIGNOFF_HEADER"), environment("SIGNOFF_NETLIST")
-    vdd = float(environment("SIGNOFF_VDD"))
+    folder = Path(environment("model", "SIGNOFF_DIR"))
+    header = environment("model", "SIGNOFF_HEADER")
+    netlist = environment("model", "SIGNOFF_NETLIST")
+    vdd = float(environment("model", "SIGNOFF_VDD"))
     netlist_text = Path(netlist).read_text()
 
     try:
@@ -300,7 +272,7 @@ def main():
         sys.exit(f"model: {error}")
 
     # units and switch
-    text = run_deck(folder, "units", units_deck(header, netlist, vdd))
+    text = run_deck("model", folder, "units", units_deck(header, netlist, vdd))
     mim_unit = printed(text, "mim_unit_f")
     try:
         unit = read_wave(folder / "mos_unit.txt", scale="gate")
@@ -312,10 +284,10 @@ def main():
     mos_unit = coefficients[0]
 
     # OTAs
-    static = run_deck(folder, "ota_static", ota_static_deck(header, netlist, vdd))
-    loop = run_deck(folder, "ota_loop", ota_loop_deck(header, netlist))
+    static = run_deck("model", folder, "ota_static", ota_static_deck(header, netlist, vdd))
+    run_deck("model", folder, "ota_loop", ota_loop_deck(header, netlist))
     try:
-        otas = ota_parameters(folder, static, loop)
+        otas = ota_parameters(folder, static)
     except LpfError as error:
         sys.exit(f"model: {error}")
 
@@ -340,7 +312,8 @@ def main():
         sys.exit(f"model: {error}")
 
     # transistors
-    run_deck(folder, "tone", tone_deck(header, netlist, mim_unit / mos_unit))
+    run_deck("model", folder, "tone", tone_deck(header, netlist, mim_unit / mos_unit),
+             timeout=3600)
     try:
         tran_gain_db, _ = measure.gain_thd(read_wave(folder / "tone.txt"))
     except LpfError as error:

@@ -12,9 +12,7 @@ capacitors sample, so a resonance above the crossover counts in full. It is
 an estimate, because ngspice has no periodic noise analysis.
 """
 
-import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
@@ -24,6 +22,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from lpf import LpfError                      # noqa: E402
+from lpf.bench import LOOPS, MIM_F, environment, run_deck   # noqa: E402
 from lpf.noise import (OtaNoise, capacitor_values, estimate,   # noqa: E402
                        read_devices)
 from lpf.wave import read_wave                # noqa: E402
@@ -31,30 +30,9 @@ from lpf.wave import read_wave                # noqa: E402
 NETWORKS = ["cells/lpf_scn1.spice", "cells/lpf_scn2.spice", "cells/lpf_scn3.spice"]
 MOS_UNIT = ("sky130_fd_pr__nfet_01v8", 8.0, 8.0)
 MIM_UNIT = ("sky130_fd_pr__cap_mim_m3_1", 7.0, 7.0)
-MIM_F    = 102.2e-15
 
-# integrating-phase feedback (Cf) and junction (Cj) capacitance of each loop
-LOOPS = {1: (131.6e-12, 48e-12, "1.17"),
-         2: (117.0e-12, 38e-12, "1.17"),
-         3: (23.6e-12, 19e-12, "{vdd/2-0.2}")}
-
-
-def environment(name):
-    value = os.environ.get(name)
-    if not value:
-        sys.exit(f"noise: {name} is not set; run this bench through signoff")
-    return value
-
-
-def run_deck(folder, name, body):
-    deck = folder / f"{name}.sp"
-    deck.write_text(body)
-    done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True, timeout=1800)
-    (folder / f"{name}.log").write_text(done.stdout + done.stderr)
-    errors = [line for line in done.stdout.splitlines() if re.match(r"\s*(Error|ERROR|Fatal)\b", line)]
-    if done.returncode or errors:
-        sys.exit(f"noise: {name}.sp failed: {errors[:2] or done.returncode}; see {folder / name}.log")
-    return done.stdout
+# output level less VVG, which the DC path holds across each loop
+LEVELS = {1: "1.17", 2: "1.17", 3: "{vdd/2-0.2}"}
 
 
 def printed(text, name):
@@ -68,7 +46,7 @@ def printed(text, name):
 # Unit capacitances at the corner
 # ------------------------------------------------------------------
 def unit_caps(folder, header, netlist):
-    text = run_deck(folder, "units", f"""unit capacitances at bias
+    text = run_deck("noise", folder, "units", f"""unit capacitances at bias
 .include {header}
 .include {netlist}
 .option num_threads=1
@@ -92,8 +70,9 @@ print mos_unit_f mim_unit_f
 # OTA noise at the junction and closed-loop bandwidth
 # ------------------------------------------------------------------
 def ota_noise(folder, header, netlist, junction):
-    feedback, junction_cap, level = LOOPS[junction]
-    text = run_deck(folder, f"ota{junction}", f"""OTA {junction} noise at the summing junction
+    feedback, junction_cap = LOOPS[junction]
+    level = LEVELS[junction]
+    text = run_deck("noise", folder, f"ota{junction}", f"""OTA {junction} noise at the summing junction
 .include {header}
 .include {netlist}
 .option num_threads=1
@@ -134,9 +113,10 @@ wrdata ota{junction}_noise.txt psd
 
 
 def main():
-    folder = Path(environment("SIGNOFF_DIR"))
-    header, netlist = environment("SIGNOFF_HEADER"), environment("SIGNOFF_NETLIST")
-    temp = float(environment("SIGNOFF_TEMP"))
+    folder = Path(environment("noise", "SIGNOFF_DIR"))
+    header = environment("noise", "SIGNOFF_HEADER")
+    netlist = environment("noise", "SIGNOFF_NETLIST")
+    temp = float(environment("noise", "SIGNOFF_TEMP"))
 
     units = unit_caps(folder, header, netlist)
     devices = read_devices("\n".join((ROOT / path).read_text() for path in NETWORKS))

@@ -7,6 +7,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from lpf import LpfError
+from lpf.noise import logical_lines
 
 # ------------------------------------------------------------------
 # Constants
@@ -40,21 +41,6 @@ SCALE      = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6,
 # ------------------------------------------------------------------
 # Netlist text
 # ------------------------------------------------------------------
-
-
-def logical_lines(text):
-    lines = []
-    for raw in text.splitlines():
-        line = re.split(r"[$;]", raw)[0].strip()
-        if not line or line.startswith("*"):
-            continue
-        if line.startswith("+"):
-            if not lines:
-                raise LpfError("netlist starts with a continuation line")
-            lines[-1] += " " + line[1:].strip()
-        else:
-            lines.append(line)
-    return lines
 
 
 def subcircuits(text):

@@ -179,7 +179,7 @@ class Device:
 def logical_lines(text):
     lines = []
     for raw in text.splitlines():
-        line = raw.split(";")[0].strip()
+        line = re.split(r"[$;]", raw)[0].strip()
         if not line or line.startswith("*"):
             continue
         if line.startswith("+"):
