@@ -218,3 +218,10 @@ Fitted on conductance this missed by 38.6 % at ss_cold, where both devices
 are nearly off at mid-supply (1.74 kohm at 0.9 V), and fitted on relative
 error it is within 14 % at every corner and at -40 C. The bench fails above
 20 %.
+
+The two deck failures showed in scratch runs of the bench's decks at tt with
+the corner header of run "final", which were not kept. The switch fit failed
+in the model bench runs ``signoff sim signoff/lpf.toml model --corner
+ss_cold,ff_hot --samples 0`` (run "model_corners", 38.6 % at ss_cold) and
+``make temperature`` (26.8 % at -40 C), and passed after the change in run
+"model_ss" and in the CI run of d25e0c4 at every corner.

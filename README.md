@@ -115,7 +115,9 @@ lpf_scn3; the model then reads 14.843 dB of attenuation at 8 kHz and the
 atten_8k row fails.
 
 The long records are make targets outside CI, written to doc/records/ from a
-model bench run at tt (build/records). The response reads 0.1954 dB at
+model bench run at tt (`make records`, run "records" in build/records), and
+every figure in this paragraph is the model's unless it says transistors
+(extracted lpf_int1). The response reads 0.1954 dB at
 10 Hz, -19.59 dB at 8 kHz and -63.37 dB at 63 kHz. The THD at 1 kHz is
 -113.75 dB at 1.0 Vpp and -84.77 dB at 1.8 Vpp, and the model clips at
 1.9 Vpp (-32.96 dB), where its OTA limits are the rails. Over -40 C to 85 C
