@@ -9,6 +9,11 @@ MAGIC   ?= magic
 MAGICRC ?= $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
+# Every configuration that holds lpf_int1 simulates this merged extraction
+# and runs LVS against the netlist written beside it.
+EXTRACTED := build/extract/lpf_int1.spice
+DRAWN     := $(wildcard layout/*.tcl layout/*.py) $(wildcard cells/*.spice)
+
 .PHONY: install test typical corners crossings twin steady floor layout netlist extract check \
         records response linearity temperature budget datasheet
 
@@ -21,10 +26,10 @@ test: install
 # ------------------------------------------------------------------
 # Simulation
 # ------------------------------------------------------------------
-typical: install
+typical: install $(EXTRACTED)
 	$(SIGNOFF) sim signoff/lpf.toml tran --corner tt --samples 0
 
-corners: install
+corners: install $(EXTRACTED)
 	for corner in tt ss_cold ff_hot; do \
 	    $(SIGNOFF) sim signoff/lpf.toml tran --corner $$corner --samples 0 || exit 1; \
 	done
@@ -33,7 +38,7 @@ corners: install
 # Corners between the signed-off ones, run once outside CI
 CROSSINGS := ss_cold_passives_low,ff_hot_low_supply,ss_hot_low_supply,tt_passives_high,tt_passives_low
 
-crossings: install
+crossings: install $(EXTRACTED)
 	$(SIGNOFF) sim benches/crossings.toml ota stab clkgen startup tran \
 	    --corner $(CROSSINGS) --samples 0 -j 3 --out build/crossings
 
@@ -58,7 +63,7 @@ TEMPERATURES := -40,-15,10,35,60,85
 records: response linearity temperature
 
 # the model bench at tt characterises the blocks and writes the parameters
-$(RECORD_PARAM): build/extract/lpf_int1.spice
+$(RECORD_PARAM): $(EXTRACTED)
 	$(SIGNOFF) sim signoff/lpf.toml model --corner tt --samples 0 --out $(RECORDS)/tt
 
 response: install $(RECORD_PARAM)
@@ -69,13 +74,13 @@ linearity: install $(RECORD_PARAM)
 	$(PYTHON) -m lpf.records linearity --params $(RECORD_PARAM) \
 	    --folder $(RECORDS)/icarus --out doc/records/linearity_tt.csv
 
-temperature: install build/extract/lpf_int1.spice
+temperature: install $(EXTRACTED)
 	$(SIGNOFF) sim signoff/lpf.toml model --corner tt --samples 0 \
 	    --at temp=$(TEMPERATURES) -j 3 --out $(RECORDS)/temperature
 	$(PYTHON) -m lpf.records temperature --runs $(RECORDS)/temperature/spec/model \
 	    --out doc/records/temperature.csv
 
-build/extract/lpf_int1.spice:
+$(EXTRACTED): $(DRAWN)
 	$(MAKE) netlist
 
 # ------------------------------------------------------------------

@@ -23,7 +23,20 @@ def read_wave(path, scale="time"):
     if not path.is_file():
         raise LpfError(f"{path}: no such waveform file")
 
-    lines = path.read_text().splitlines()
+    raw = path.read_bytes()
+    try:
+        text = raw.decode("utf-8")
+    except UnicodeDecodeError as error:
+        raise LpfError(f"{path}: not a text file (byte {error.start} is not UTF-8)") from None
+    if "\0" in text:
+        raise LpfError(f"{path}: not a text file (it holds a NUL byte)")
+
+    # wrdata ends every line, so a missing newline means the file was cut and
+    # its last number may have lost digits (e-01 read as e-0).
+    if text and not text.endswith("\n"):
+        raise LpfError(f"{path}: last line is cut, the file does not end with a newline")
+
+    lines = text.splitlines()
     header = lines[0].split() if lines else []
     if not header or header[0] != scale:
         raise LpfError(f"{path}: first line must be a header starting with '{scale}'")

@@ -328,7 +328,7 @@ def test_garbled_line(tmp_path):
 def test_truncated_row(tmp_path):
     path = write_wave(tmp_path / "tran1k.txt", tran_record(periods=5))
     text = path.read_text()
-    path.write_text(text[:-30])
+    path.write_text(text[:-30] + "\n")
     with pytest.raises(LpfError, match="header has 13 names"):
         read_wave(path)
 
