@@ -1,4 +1,4 @@
-digit-lowpass input section alone, loop gain of OTA 1 in each held phase
+digit-lowpass input section, loop gain of OTA 1 in each held phase
 * ------------------------------------------------------------------
 * int1.sp   phase margin of the drawn input section
 * ------------------------------------------------------------------
@@ -7,7 +7,11 @@ digit-lowpass input section alone, loop gain of OTA 1 in each held phase
 .include cells/lpf_ota.spice
 .include cells/lpf_bias.spice
 .include cells/lpf_scn1.spice
+.include cells/lpf_scn2.spice
+.include cells/lpf_scn3.spice
 .include cells/lpf_int1.spice
+.include cells/lpf_int2.spice
+.include cells/lpf_int3.spice
 
 .option num_threads=1
 .param vinj=1 iinj=0
@@ -15,6 +19,8 @@ digit-lowpass input section alone, loop gain of OTA 1 in each held phase
 * ------------------------------------------------------------------
 * Section with its clocks held and the loop broken after OTA 1
 * ------------------------------------------------------------------
+* The middle and output sections hold nodes 2 and 3 with their own OTAs,
+* so OTA 1 sees the output impedance of the real OTA 2 through K21.
 .subckt int1_case phase=1
 vdd   vdd   0 {vdd}
 vbsup bsup  0 {vdd}
@@ -31,11 +37,6 @@ rl2   refl2 vl2 1k
 vsig  refin 0 {vdd/2}
 rsig  refin vin 600
 
-* OTA 2 holds node 2 in the filter; 100 ohm stands for its closed-loop
-* output impedance
-vn2   refn2 0 1.37
-rn2   refn2 v2 100
-
 * held phases
 vp1   p1   0 {vdd*(2-phase)}
 vp1e  p1e  0 {vdd*(2-phase)}
@@ -46,25 +47,26 @@ vp2e  p2e  0 {vdd*(phase-1)}
 vp2b  p2b  0 {vdd*(2-phase)}
 vp2eb p2eb 0 {vdd*(2-phase)}
 
+* sections as wired in lpf_top, the probe between OUT1 and V1
 xbias vdd 0 ibias ib1 ib2 ib3 lpf_bias
 xdut  vdd 0 vin v2 v1 out1 j1 vcm vvg vl1 vl2 p1 p1b p1e p1eb p2 p2b p2e p2eb ib1 lpf_int1
+xint2 vdd 0 v1 v3 v2 v2 j2 vcm vvg vl1 vl2 p1 p1b p1e p1eb p2 p2b p2e p2eb ib2 lpf_int2
+xint3 vdd 0 v2 v3 v3 j3 vcm vvg vl2 p1 p1b p1e p1eb p2 p2b p2e p2eb ib3 lpf_int3
 vi1   out1 v1 dc 0 ac {vinj}
 ii1   0 v1 dc 0 ac {iinj}
 cwv1  v1 0 40f
+cwv2  v2 0 40f
+cwv3  v3 0 40f
+xload v3 0 sky130_fd_pr__cap_mim_m3_1 w=7 l=7 mult=49 m=49
 
-* next stage's node-1 units, K12 of lpf_scn2, with J2 at its virtual ground
-xk12   sk12 gk12 sk12 0 sky130_fd_pr__nfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58 mult=31 m=31
-xsk12a gk12 vl1 p1  p1b  vdd 0 lpf_tg
-xsk12b sk12 vvg p1e p1eb vdd 0 lpf_tg
-xsk12c gk12 v1  p2  p2b  vdd 0 lpf_tg
-xsk12d sk12 vvg p2e p2eb vdd 0 lpf_tg
-cwk12g gk12 0 10f
-cwk12s sk12 0 10f
-
-* Level source and 1e9 H hold V1 at its level across C1 without a DC
-* drop from the junction leakage.
+* Level sources in series with 1e9 H hold each output at its level across
+* its integrating capacitor without a DC drop from the junction leakage.
 vop1  v1 op1 1.17
 lop1  op1 j1 1e9
+vop2  v2 op2 1.17
+lop2  op2 j2 1e9
+vop3  v3 op3 {vdd/2-0.2}
+lop3  op3 j3 1e9
 .ends int1_case
 
 xph1 int1_case phase=1
@@ -72,10 +74,16 @@ xph2 int1_case phase=2
 
 .control
 * ------------------------------------------------------------------
-* Output level before the AC runs
+* Output levels before the AC runs
 * ------------------------------------------------------------------
 op
-let level_error_mv = 1000 * max(abs(v(xph1.v1) - 1.37), abs(v(xph2.v1) - 1.37))
+let worst = 0
+foreach ph 1 2
+  let worst = max(worst, abs(v(xph{$ph}.v1) - 1.37))
+  let worst = max(worst, abs(v(xph{$ph}.v2) - 1.37))
+  let worst = max(worst, abs(v(xph{$ph}.v3) - v(xph{$ph}.vcm)))
+end
+let level_error_mv = 1000 * worst
 print level_error_mv
 
 * ------------------------------------------------------------------

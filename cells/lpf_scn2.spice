@@ -41,9 +41,10 @@ xsk32d BK32 VVG P2E P2EB VDD VSS lpf_tg
 * ------------------------------------------------------------------
 * MIM bottom plate to substrate, about 2.5 fF a unit
 cpk32  BK32 VSS 85f
-* wiring
-cwj2   J2   VSS 30f
-cwk12g GK12 VSS 10f
-cwk12s SK12 VSS 10f
-cwk32t TK32 VSS 10f
+* Wiring, per unit as lpf_int1 extracts: 3.9 fF a C1 unit on J1 and 25 fF a
+* D1 unit on each plate node, all of it put on VSS
+cwj2   J2   VSS 940f
+cwk12g GK12 VSS 775f
+cwk12s SK12 VSS 770f
+cwk32t TK32 VSS 34f
 .ends lpf_scn2

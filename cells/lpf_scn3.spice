@@ -38,9 +38,10 @@ xsd3d BD3  J3   P2E P2EB VDD VSS lpf_tg
 * MIM bottom plates to substrate, about 2.5 fF a unit
 cpc3   J3   VSS 503f
 cpd3   BD3  VSS 73f
-* wiring
-cwj3   J3   VSS 30f
-cwk23g GK23 VSS 10f
-cwk23s SK23 VSS 10f
-cwd3t  TD3  VSS 10f
+* Wiring, per unit as lpf_int1 extracts: 3.9 fF an integrating unit on the
+* junction, 25 fF a MOS unit on each plate node and 1 fF a MIM top plate
+cwj3   J3   VSS 790f
+cwk23g GK23 VSS 750f
+cwk23s SK23 VSS 745f
+cwd3t  TD3  VSS 29f
 .ends lpf_scn3
