@@ -65,7 +65,11 @@ it. A run named "not built" has no result yet and stands on the pending list
      - OTA 3, with a feedback factor of 0.55, does not settle to 0.05% in a
        phase at 0.6 MHz.
      - serious
-     - Every loop crosses over at 0.45 MHz or more, OTA 3 at 0.8 MHz or more.
+     - Loops 1 and 2 cross over at 0.42 MHz or more. OTA 3 does not reach
+       the 0.8 MHz aim: it crosses over at about 0.32 MHz in its integrating
+       phase (phase 2) at every corner (stab bench, fc_ota3_ph2_mhz). The
+       settling that the filter needs is judged by the tran rows, which hold
+       gain and THD at every corner with that crossover (finding W10).
      - The stab bench prints each loop's crossover (fc_*_mhz) and the model
        bench each OTA's unity-gain frequency under its integrating-phase
        load (ota*_fu_mhz); thd_1k at ss_cold and ff_hot.
