@@ -14,11 +14,12 @@
 * PMOS references
 * ------------------------------------------------------------------
 xpref    IB    IB    VDD   VDD  sky130_fd_pr__pfet_01v8_lvt w=8    l=4    ad=2.32   as=2.32   pd=16.58  ps=16.58  mult=4 m=4     $ diode for the IB current, unit of every PMOS mirror
-xptail   tail  IB    VDD   VDD  sky130_fd_pr__pfet_01v8_lvt w=8    l=4    ad=2.32   as=2.32   pd=16.58  ps=16.58  mult=44 m=44   $ 11x IB, input gm for the OTA 3 crossover
-xptopl   pleft IB    VDD   VDD  sky130_fd_pr__pfet_01v8_lvt w=8    l=4    ad=2.32   as=2.32   pd=16.58  ps=16.58  mult=4 m=4     $ 1x IB, the fold and class-AB current
-xptopr   gp    IB    VDD   VDD  sky130_fd_pr__pfet_01v8_lvt w=8    l=4    ad=2.32   as=2.32   pd=16.58  ps=16.58  mult=4 m=4     $ matches ptopl
-xpstack  vabn  IB    VDD   VDD  sky130_fd_pr__pfet_01v8_lvt w=8    l=4    ad=2.32   as=2.32   pd=16.58  ps=16.58  mult=2 m=2     $ feeds the NMOS stack, equal to one class-AB device
+xptail   tail  IB    VDD   VDD  sky130_fd_pr__pfet_01v8_lvt w=8    l=4    ad=2.32   as=2.32   pd=16.58  ps=16.58  mult=30 m=30   $ 7.5x IB, input gm and the rising slew
+xptopl   pleft IB    VDD   VDD  sky130_fd_pr__pfet_01v8_lvt w=8    l=4    ad=2.32   as=2.32   pd=16.58  ps=16.58  mult=11 m=11   $ 2.75x IB, sets the falling slew
+xptopr   gp    IB    VDD   VDD  sky130_fd_pr__pfet_01v8_lvt w=8    l=4    ad=2.32   as=2.32   pd=16.58  ps=16.58  mult=11 m=11   $ matches ptopl
+xpstack  vabn  IB    VDD   VDD  sky130_fd_pr__pfet_01v8_lvt w=8    l=4    ad=2.32   as=2.32   pd=16.58  ps=16.58  mult=2 m=2     $ 0.5x IB, feeds the NMOS stack
 xpcasn   vcasn IB    VDD   VDD  sky130_fd_pr__pfet_01v8_lvt w=8    l=4    ad=2.32   as=2.32   pd=16.58  ps=16.58                 $ feeds the NMOS cascode bias
+xpsnk    nsnk  IB    VDD   VDD  sky130_fd_pr__pfet_01v8_lvt w=8    l=4    ad=2.32   as=2.32   pd=16.58  ps=16.58                 $ feeds the PMOS stack sink reference
 
 * ------------------------------------------------------------------
 * Input pair
@@ -34,28 +35,31 @@ xnsinkl  foldl gsink degl  VSS  sky130_fd_pr__nfet_01v8_lvt w=8    l=4    ad=2.3
 xnsinkr  foldr gsink degr  VSS  sky130_fd_pr__nfet_01v8_lvt w=8    l=4    ad=2.32   as=2.32   pd=16.58  ps=16.58  mult=6 m=6      $ matches nsinkl
 xrdegl   degl  VSS   VSS        sky130_fd_pr__res_high_po   w=1.41 l=50                                                       $ about 10 kohm, sets the sink noise to 4kT/R
 xrdegr   degr  VSS   VSS        sky130_fd_pr__res_high_po   w=1.41 l=50                                                       $ matches rdegl
-xncasl   gsink vcasn foldl VSS  sky130_fd_pr__nfet_01v8    w=8    l=2    ad=2.32   as=2.32   pd=16.58  ps=16.58  mult=2 m=2      $ wide for gm at the folding node
-xncasr   gn    vcasn foldr VSS  sky130_fd_pr__nfet_01v8    w=8    l=2    ad=2.32   as=2.32   pd=16.58  ps=16.58  mult=2 m=2      $ matches ncasl
+xncasl   gsink vcasn foldl VSS  sky130_fd_pr__nfet_01v8    w=8    l=2    ad=2.32   as=2.32   pd=16.58  ps=16.58  mult=4 m=4      $ carries the top current, wide for gm at the folding node
+xncasr   gn    vcasn foldr VSS  sky130_fd_pr__nfet_01v8    w=8    l=2    ad=2.32   as=2.32   pd=16.58  ps=16.58  mult=4 m=4      $ matches ncasl
 
 * ------------------------------------------------------------------
 * Class-AB control
 * ------------------------------------------------------------------
-xpab     gn    vabp  gp    VDD  sky130_fd_pr__pfet_01v8_lvt w=4    l=1    ad=1.16   as=1.16   pd=8.58   ps=8.58                  $ carries half the ptopr current, matches pstkab
-xnab     gp    vabn  gn    VSS  sky130_fd_pr__nfet_01v8    w=2    l=1    ad=0.58   as=0.58   pd=4.58   ps=4.58                   $ carries half the ptopr current, matches nstkab
+xpab     gn    vabp  gp    VDD  sky130_fd_pr__pfet_01v8_lvt w=4.4  l=2    ad=1.276  as=1.276  pd=9.38   ps=9.38   mult=5 m=5     $ half of ptopr, at the current density of pstkab
+xnab     gp    vabn  gn    VSS  sky130_fd_pr__nfet_01v8    w=2.2  l=2    ad=0.638  as=0.638  pd=4.98   ps=4.98   mult=5 m=5      $ half of ptopr, at the current density of nstkab
 
 * The left branch carries a copy of the pair, so ptopl and ptopr see
 * nearly the same drain voltage and the systematic offset stays small.
-xpabl    gsink vabp  pleft VDD  sky130_fd_pr__pfet_01v8_lvt w=4    l=1    ad=1.16   as=1.16   pd=8.58   ps=8.58   mult=2 m=2     $ two pab units, since it carries nearly all of ptopl
-xnabl    pleft vabn  gsink VSS  sky130_fd_pr__nfet_01v8    w=2    l=1    ad=0.58   as=0.58   pd=4.58   ps=4.58                   $ matches nab
+xpabl    gsink vabp  pleft VDD  sky130_fd_pr__pfet_01v8_lvt w=4.4  l=2    ad=1.276  as=1.276  pd=9.38   ps=9.38   mult=10 m=10   $ twice pab, since it carries nearly all of ptopl
+xnabl    pleft vabn  gsink VSS  sky130_fd_pr__nfet_01v8    w=2.2  l=2    ad=0.638  as=0.638  pd=4.98   ps=4.98   mult=5 m=5      $ matches nab
 
 * NMOS stack
-xnstkab  vabn  vabn  nstk  VSS  sky130_fd_pr__nfet_01v8    w=2    l=1    ad=0.58   as=0.58   pd=4.58   ps=4.58                   $ replica of nab
-xnstkout nstk  nstk  VSS   VSS  sky130_fd_pr__nfet_01v8    w=1    l=0.5  ad=0.29   as=0.29   pd=2.58   ps=2.58   mult=3 m=3      $ replica of nout at 3/40 size
+xnstkab  vabn  vabn  nstk  VSS  sky130_fd_pr__nfet_01v8    w=2    l=2    ad=0.58   as=0.58   pd=4.58   ps=4.58   mult=2 m=2      $ replica of nab at its current density
+xnstkout nstk  nstk  VSS   VSS  sky130_fd_pr__nfet_01v8    w=1    l=0.5  ad=0.29   as=0.29   pd=2.58   ps=2.58   mult=4 m=4      $ replica of nout at 1/10 size
 
 * PMOS stack
-xpstkout pstk  pstk  VDD   VDD  sky130_fd_pr__pfet_01v8_lvt w=3    l=1    ad=0.87   as=0.87   pd=6.58   ps=6.58   mult=6 m=6     $ replica of pout at 3/40 size
-xpstkab  vabp  vabp  pstk  VDD  sky130_fd_pr__pfet_01v8_lvt w=4    l=1    ad=1.16   as=1.16   pd=8.58   ps=8.58                  $ replica of pab
-xnstksink vabp  nstk  VSS   VSS  sky130_fd_pr__nfet_01v8    w=1    l=0.5  ad=0.29   as=0.29   pd=2.58   ps=2.58   mult=2 m=2     $ same current as the NMOS stack
+* The sink mirrors a long reference of its own. vabp sits about 0.2 V
+* above VSS at ss_cold, which leaves no room for a cascoded copy of nstkout.
+xpstkout pstk  pstk  VDD   VDD  sky130_fd_pr__pfet_01v8_lvt w=3    l=2    ad=0.87   as=0.87   pd=6.58   ps=6.58   mult=4 m=4     $ replica of pout at 1/10 size
+xpstkab  vabp  vabp  pstk  VDD  sky130_fd_pr__pfet_01v8_lvt w=4    l=2    ad=1.16   as=1.16   pd=8.58   ps=8.58   mult=2 m=2     $ replica of pab at its current density
+xnsnkref nsnk  nsnk  VSS   VSS  sky130_fd_pr__nfet_01v8    w=1    l=4    ad=0.29   as=0.29   pd=2.58   ps=2.58                   $ 0.25x IB reference of the PMOS stack sink
+xnstksink vabp nsnk  VSS   VSS  sky130_fd_pr__nfet_01v8    w=1    l=4    ad=0.29   as=0.29   pd=2.58   ps=2.58   mult=2 m=2      $ 0.5x IB, so both stacks carry the same current
 
 * ------------------------------------------------------------------
 * Cascode bias
@@ -68,8 +72,8 @@ xncasbias vcasn vcasn VSS   VSS  sky130_fd_pr__nfet_01v8    w=0.42 l=16   ad=0.1
 * At L = 0.5 the PMOS gate sat 0.15 V below VDD at ff_hot, the top
 * source ptopr left saturation and the gain fell to 64 dB. L = 1 adds
 * about 0.1 V of gate drive at the same current.
-xpout    OUT   gp    VDD   VDD  sky130_fd_pr__pfet_01v8_lvt w=3    l=1    ad=0.87   as=0.87   pd=6.58   ps=6.58   mult=80 m=80   $ 12 uA quiescent, gm for the second pole above 1.3 MHz at 50 pF
-xnout    OUT   gn    VSS   VSS  sky130_fd_pr__nfet_01v8    w=1    l=0.5  ad=0.29   as=0.29   pd=2.58   ps=2.58   mult=40 m=40    $ 12 uA quiescent, Vdsat for 0.25 V headroom
+xpout    OUT   gp    VDD   VDD  sky130_fd_pr__pfet_01v8_lvt w=3    l=2    ad=0.87   as=0.87   pd=6.58   ps=6.58   mult=40 m=40   $ 5x IB quiescent, 10 uA in OTA 1
+xnout    OUT   gn    VSS   VSS  sky130_fd_pr__nfet_01v8    w=1    l=0.5  ad=0.29   as=0.29   pd=2.58   ps=2.58   mult=40 m=40    $ 5x IB quiescent, Vdsat for 0.25 V headroom
 
 * ------------------------------------------------------------------
 * Compensation
