@@ -18,8 +18,8 @@ xptail   tail  IB    VDD   VDD  sky130_fd_pr__pfet_01v8_lvt w=8    l=4    ad=2.3
 xptopl   pleft IB    VDD   VDD  sky130_fd_pr__pfet_01v8_lvt w=8    l=4    ad=2.32   as=2.32   pd=16.58  ps=16.58  mult=11 m=11   $ 2.75x IB, sets the falling slew
 xptopr   gp    IB    VDD   VDD  sky130_fd_pr__pfet_01v8_lvt w=8    l=4    ad=2.32   as=2.32   pd=16.58  ps=16.58  mult=11 m=11   $ matches ptopl
 xpstack  vabn  IB    VDD   VDD  sky130_fd_pr__pfet_01v8_lvt w=8    l=4    ad=2.32   as=2.32   pd=16.58  ps=16.58  mult=2 m=2     $ 0.5x IB, feeds the NMOS stack
-xpcasn   vcasn IB    VDD   VDD  sky130_fd_pr__pfet_01v8_lvt w=8    l=4    ad=2.32   as=2.32   pd=16.58  ps=16.58                 $ feeds the NMOS cascode bias
-xpsnk    nsnk  IB    VDD   VDD  sky130_fd_pr__pfet_01v8_lvt w=8    l=4    ad=2.32   as=2.32   pd=16.58  ps=16.58                 $ feeds the PMOS stack sink reference
+xpcasn   vcasn IB    VDD   VDD  sky130_fd_pr__pfet_01v8_lvt w=8    l=4    ad=2.32   as=2.32   pd=16.58  ps=16.58                 $ 0.25x IB, feeds the NMOS cascode bias
+xpsnk    nsnk  IB    VDD   VDD  sky130_fd_pr__pfet_01v8_lvt w=8    l=4    ad=2.32   as=2.32   pd=16.58  ps=16.58                 $ 0.25x IB, feeds the PMOS stack sink reference
 
 * ------------------------------------------------------------------
 * Input pair
@@ -54,7 +54,7 @@ xnstkab  vabn  vabn  nstk  VSS  sky130_fd_pr__nfet_01v8    w=2    l=2    ad=0.58
 xnstkout nstk  nstk  VSS   VSS  sky130_fd_pr__nfet_01v8    w=1    l=0.5  ad=0.29   as=0.29   pd=2.58   ps=2.58   mult=4 m=4      $ replica of nout at 1/10 size
 
 * PMOS stack
-* The sink mirrors a long reference of its own. vabp sits about 0.2 V
+* The sink mirrors a long reference of its own. vabp sits about 0.16 V
 * above VSS at ss_cold, which leaves no room for a cascoded copy of nstkout.
 xpstkout pstk  pstk  VDD   VDD  sky130_fd_pr__pfet_01v8_lvt w=3    l=2    ad=0.87   as=0.87   pd=6.58   ps=6.58   mult=4 m=4     $ replica of pout at 1/10 size
 xpstkab  vabp  vabp  pstk  VDD  sky130_fd_pr__pfet_01v8_lvt w=4    l=2    ad=1.16   as=1.16   pd=8.58   ps=8.58   mult=2 m=2     $ replica of pab at its current density
@@ -70,10 +70,13 @@ xncasbias vcasn vcasn VSS   VSS  sky130_fd_pr__nfet_01v8    w=0.42 l=16   ad=0.1
 * Output stage
 * ------------------------------------------------------------------
 * At L = 0.5 the PMOS gate sat 0.15 V below VDD at ff_hot, the top
-* source ptopr left saturation and the gain fell to 64 dB. L = 1 adds
-* about 0.1 V of gate drive at the same current.
-xpout    OUT   gp    VDD   VDD  sky130_fd_pr__pfet_01v8_lvt w=3    l=2    ad=0.87   as=0.87   pd=6.58   ps=6.58   mult=40 m=40   $ 5x IB quiescent, 10 uA in OTA 1
-xnout    OUT   gn    VSS   VSS  sky130_fd_pr__nfet_01v8    w=1    l=0.5  ad=0.29   as=0.29   pd=2.58   ps=2.58   mult=40 m=40    $ 5x IB quiescent, Vdsat for 0.25 V headroom
+* source ptopr left saturation and the gain fell to 64 dB. At L = 2 the
+* gate sits 0.31 V below VDD there.
+* Both output devices run in weak inversion. Their drain voltage lowers
+* their threshold against the diode replicas, so the quiescent current
+* reads about 5.5x IB at tt and 6x IB at ff_hot.
+xpout    OUT   gp    VDD   VDD  sky130_fd_pr__pfet_01v8_lvt w=3    l=2    ad=0.87   as=0.87   pd=6.58   ps=6.58   mult=40 m=40   $ 5x IB by the replica ratio, 10 uA in OTA 1
+xnout    OUT   gn    VSS   VSS  sky130_fd_pr__nfet_01v8    w=1    l=0.5  ad=0.29   as=0.29   pd=2.58   ps=2.58   mult=40 m=40    $ matches pout, Vdsat for 0.25 V headroom
 
 * ------------------------------------------------------------------
 * Compensation
@@ -82,7 +85,7 @@ xnout    OUT   gn    VSS   VSS  sky130_fd_pr__nfet_01v8    w=1    l=0.5  ad=0.29
 xccn     ccn   OUT   sky130_fd_pr__cap_mim_m3_1 w=7 l=7 mult=220 m=220 $ 22.5 pF, half of the 45 pF set by the sampled noise at ff_hot
 xccp     ccp   OUT   sky130_fd_pr__cap_mim_m3_1 w=7 l=7 mult=220 m=220 $ 22.5 pF, other half
 xrzn     gn    VDD   ccn   VSS  sky130_fd_pr__nfet_01v8    w=0.8  l=0.8  ad=0.232  as=0.232  pd=2.18   ps=2.18   mult=2 m=2      $ triode, about 5 kohm, zero above the second pole
-xrzp     gp    VSS   ccp   VDD  sky130_fd_pr__pfet_01v8_lvt w=1.2 l=0.6  ad=0.348  as=0.348  pd=3.78   ps=3.78   mult=2 m=2     $ triode, about 4 kohm; lvt, because a standard one is nearly off at ss_cold
+xrzp     gp    VSS   ccp   VDD  sky130_fd_pr__pfet_01v8_lvt w=1.2 l=0.6  ad=0.348  as=0.348  pd=3.78   ps=3.78   mult=2 m=2     $ triode, about 5 kohm at tt; lvt, because a standard one is nearly off at ss_cold
 
 * MIM bottom-plate estimate
 cbp      OUT   VSS   2.2496p $ 5% of xccn and xccp
@@ -94,8 +97,8 @@ cbp      OUT   VSS   2.2496p $ 5% of xccn and xccp
 * side of the folded stage to the other, and the loop gain rose again
 * to +19 dB at 4 MHz.
 xdcasn   VSS   vcasn VSS   VSS  sky130_fd_pr__nfet_01v8    w=8    l=8    ad=2.32   as=2.32   pd=16.58  ps=16.58  mult=4 m=4      $ 2 pF gate capacitance, inverted at 1.0 V
-xdabn    VSS   vabn  VSS   VSS  sky130_fd_pr__nfet_01v8    w=8    l=8    ad=2.32   as=2.32   pd=16.58  ps=16.58  mult=4 m=4      $ 2 pF, inverted at 1.4 V
-xdabp    VDD   vabp  VDD   VDD  sky130_fd_pr__pfet_01v8    w=8    l=8    ad=2.32   as=2.32   pd=16.58  ps=16.58  mult=4 m=4      $ 2 pF, inverted at 1.0 V below VDD
+xdabn    VSS   vabn  VSS   VSS  sky130_fd_pr__nfet_01v8    w=8    l=8    ad=2.32   as=2.32   pd=16.58  ps=16.58  mult=4 m=4      $ 2 pF, inverted at 1.3 V
+xdabp    VDD   vabp  VDD   VDD  sky130_fd_pr__pfet_01v8    w=8    l=8    ad=2.32   as=2.32   pd=16.58  ps=16.58  mult=4 m=4      $ 2 pF, inverted at 1.1 V below VDD
 
 * Wire load estimate
 cwgp     gp    VSS   20f
