@@ -24,11 +24,11 @@ set stripe_width  1.2
 # by the 1.6 um metal 5 spacing.
 set ota_spines {
     ccn VSS VDD J1 VVG ccp OUT1 IB tail foldl foldr gsink degl degr
-    gn gp pleft vabn vabp vcasn nstk pstk
+    gn gp pleft vabn vabp vcasn nstk pstk nsnk
 }
 set ota_spine_x0    -3.4
 set ota_spine_pitch 1.6
-set ota_rows_x0     34.0
+set ota_rows_x0     35.6
 
 # ------------------------------------------------------------------
 # Miller array
@@ -51,19 +51,22 @@ set out_drop_y    -36.0
 set kinds {
     pair     {pfet_01v8_lvt 40   1    2}
     mirror   {pfet_01v8_lvt 8    4    1}
-    pout     {pfet_01v8_lvt 3    1    20}
-    pstkout  {pfet_01v8_lvt 3    1    6}
-    pab      {pfet_01v8_lvt 4    1    1}
-    pabl     {pfet_01v8_lvt 4    1    2}
+    pout     {pfet_01v8_lvt 3    2    20}
+    pstkout  {pfet_01v8_lvt 3    2    4}
+    pstkab   {pfet_01v8_lvt 4    2    2}
+    pab      {pfet_01v8_lvt 4.4  2    5}
+    pabl     {pfet_01v8_lvt 4.4  2    10}
     rzp      {pfet_01v8_lvt 1.2  0.6  2}
     dabp     {pfet_01v8     8    8    4}
     sink     {nfet_01v8_lvt 8    4    1}
-    ncas     {nfet_01v8     8    2    2}
+    ncas     {nfet_01v8     8    2    4}
     decap    {nfet_01v8     8    8    4}
     nout     {nfet_01v8     1    0.5  40}
-    nab      {nfet_01v8     2    1    1}
-    nstk     {nfet_01v8     1    0.5  3}
-    nsink    {nfet_01v8     1    0.5  2}
+    nab      {nfet_01v8     2.2  2    5}
+    nstkab   {nfet_01v8     2    2    2}
+    nstk     {nfet_01v8     1    0.5  4}
+    nsink    {nfet_01v8     1    4    2}
+    nsnkref  {nfet_01v8     1    4    1}
     ncasbias {nfet_01v8     0.42 16   1}
     rzn      {nfet_01v8     0.8  0.8  2}
 }
@@ -80,10 +83,11 @@ set pair_units [list $pair_x $pair_a $pair_b $pair_b $pair_a bar \
     $pair_a $pair_b $pair_b $pair_a bar $pair_a $pair_b $pair_b $pair_a bar \
     $pair_a $pair_b $pair_b $pair_a bar $pair_a $pair_b $pair_b $pair_a $pair_x]
 
-# Mirror map: the second row is the first reversed, with the single
-# pcasn unit answered by a dummy.
-set mirror_map   TTRTTLTTPTTTSTTTTCTTTPTTLTTRTT
-set mirror_drain {T tail R IB L pleft P gp S vabn C vcasn}
+# Mirror map: the second row is the first reversed, with the pcasn unit
+# answered by psnk. Its middle L unit is answered by a P, which gives
+# ptopl and ptopr 11 units each about nearly the same centre.
+set mirror_map   TRTLTPTLTSTPTLLTPTLTCTPTLTPTRT
+set mirror_drain {T tail R IB L pleft P gp S vabn C vcasn N nsnk}
 proc mirror_row {map} {
     global mirror_drain
     set units [list {mirror VDD {VDD VDD}}]
@@ -97,7 +101,7 @@ proc mirror_row {map} {
     lappend units {mirror VDD {VDD VDD}}
     return $units
 }
-set mirror_back [string map {C X} [string reverse $mirror_map]]
+set mirror_back [string replace [string map {C N} [string reverse $mirror_map]] 15 15 P]
 
 proc alternate {first second fingers} {
     set nets {}
@@ -108,11 +112,11 @@ proc alternate {first second fingers} {
 }
 
 set pout_unit [list pout gp [alternate VDD OUT1 20]]
-set out_p_units [list $pout_unit $pout_unit $pout_unit $pout_unit \
-    [list pstkout pstk [alternate VDD pstk 6]] \
-    {pab vabp {pstk vabp}} \
-    {pab vabp {gp gn}} \
-    {pabl vabp {pleft gsink pleft}}]
+set out_p_units [list $pout_unit $pout_unit \
+    [list pstkout pstk [alternate VDD pstk 4]] \
+    {pstkab vabp {pstk vabp pstk}} \
+    [list pab vabp [alternate gp gn 5]] \
+    [list pabl vabp [alternate pleft gsink 10]]]
 
 set misc_p_units [list \
     {rzp VSS {ccp gp ccp}} \
@@ -123,7 +127,8 @@ set sink_r {sink gsink {foldr degr}}
 set sink_x {sink VSS {VSS VSS}}
 set sink_units [list $sink_x $sink_l $sink_r $sink_r $sink_l $sink_l $sink_r \
     $sink_r $sink_l $sink_l $sink_r $sink_r $sink_l $sink_x \
-    {ncas vcasn {foldl gsink foldl}} {ncas vcasn {foldr gn foldr}}]
+    [list ncas vcasn [alternate foldl gsink 4]] \
+    [list ncas vcasn [alternate foldr gn 4]]]
 
 set decap_units [list \
     [list decap vcasn [alternate VSS VSS 4]] \
@@ -131,11 +136,12 @@ set decap_units [list \
 
 set out_n_units [list \
     [list nout gn [alternate VSS OUT1 40]] \
-    {nab vabn {gp gn}} \
-    {nab vabn {pleft gsink}} \
-    {nab vabn {vabn nstk}} \
-    [list nstk nstk [alternate nstk VSS 3]] \
-    {nsink nstk {VSS vabp VSS}} \
+    [list nab vabn [alternate gp gn 5]] \
+    [list nab vabn [alternate pleft gsink 5]] \
+    {nstkab vabn {nstk vabn nstk}} \
+    [list nstk nstk [alternate nstk VSS 4]] \
+    {nsnkref nsnk {nsnk VSS}} \
+    {nsink nsnk {VSS vabp VSS}} \
     {ncasbias vcasn {vcasn VSS}} \
     {rzn VDD {ccn gn ccn}}]
 
