@@ -23,9 +23,9 @@ vl2  refl2 0 1.37
 rl2  refl2 vl2 1k
 
 * ------------------------------------------------------------------
-* Clock, 128 kHz through 50 ohm with 2 ns edges
+* Clock, 128 kHz through 50 ohm with 2 ns edges, low until hold
 * ------------------------------------------------------------------
-vclk refclk 0 pulse(0 {vdd} 0 2n 2n 3.9043u 7.8125u)
+vclk refclk 0 pulse(0 {vdd} {hold} 2n 2n 3.9043u 7.8125u)
 rclk refclk clk 50
 
 * ------------------------------------------------------------------

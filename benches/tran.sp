@@ -14,11 +14,12 @@ digit-lowpass transient, 1 kHz and 4 kHz tones
 .option num_threads=1
 .param fsig=1k
 .param asig=0.507
+.param hold=20u
 
 * ------------------------------------------------------------------
 * Signal, 600 ohm source
 * ------------------------------------------------------------------
-vsig vsig 0 sin({vdd/2} {asig} {fsig})
+vsig vsig 0 sin({vdd/2} {asig} {fsig} {hold})
 rsig vsig vin 600
 
 * ------------------------------------------------------------------
@@ -29,22 +30,37 @@ xdut vdd 0 clk vin vout ibias vcm vvg vl1 vl2 lpf_top
 * ------------------------------------------------------------------
 * Start state
 * ------------------------------------------------------------------
-* Each run starts from the linear ladder's steady state on its tone, so only
-* the transistors' residue has to settle. Nodes 1 and 2 scale with the
-* MIM-to-MOS unit ratio, which the control block measures first. The residue
-* still reads in the THD at ff_hot after 0.4 ms, so the pre-roll is 0.6 ms.
+* The clock is held low and the tone held at mid-supply for the first
+* 20 us. Meanwhile each integrating capacitor is bridged by a level source
+* through a switch, so every J node settles at VVG plus its own OTA's offset
+* and every output at the linear ladder's steady state on the tone,
+* mismatch samples included. The bridges open 1 us before the first clock
+* edge. Settling in the transient, not in the operating point, is used
+* because Newton misses the bridged operating point in some mismatch
+* samples and ngspice then silently falls back to a transient one.
+* Nodes 1 and 2 scale with the MIM-to-MOS unit ratio, which the control
+* block measures first.
 .param mimratio  = 0.21
 .param tone_v1   = {fsig > 2k ? start_v1_4k   : start_v1_1k}
 .param tone_v2   = {fsig > 2k ? start_v2_4k   : start_v2_1k}
 .param tone_vout = {fsig > 2k ? start_vout_4k : start_vout_1k}
-.ic v(xdut.v1)={1.37 + asig*mimratio*tone_v1} v(xdut.v2)={1.37 + asig*mimratio*tone_v2}
-.ic v(vout)={vdd/2 + asig*tone_vout}
-.ic v(xdut.j1)=0.2 v(xdut.j2)=0.2 v(xdut.j3)=0.2
+vbr1 xdut.v1 br1     {1.37 + asig*mimratio*tone_v1 - 0.2}
+sbr1 br1     xdut.j1 bridged 0 bridge
+vbr2 xdut.v2 br2     {1.37 + asig*mimratio*tone_v2 - 0.2}
+sbr2 br2     xdut.j2 bridged 0 bridge
+vbr3 vout    br3     {vdd/2 + asig*tone_vout - 0.2}
+sbr3 br3     xdut.j3 bridged 0 bridge
+vbridged bridged 0 pwl(0 1 {hold-1u} 1 {hold-1u+10n} 0)
+.model bridge sw vt=0.5 vh=0.1 ron=1k roff=1e12
+
+* mismatch sample flag, from the kit's switch
+vsampled sampled 0 {MC_MM_SWITCH}
+rsampled sampled 0 1meg
 
 .control
-save v(vsig) v(vout) v(xdut.v1) v(xdut.v2) v(xdut.j1) v(xdut.j2)
+save v(vsig) v(vout) v(xdut.v1) v(xdut.v2) v(xdut.j1) v(xdut.j2) v(xdut.j3) v(vvg)
 save v(xdut.p1) v(xdut.p2) v(vdd) i(vdd) i(vbsup) @m.xrep.msky130_fd_pr__nfet_01v8[vth]
-save @m.xrep.msky130_fd_pr__nfet_01v8[cgg]
+save @m.xrep.msky130_fd_pr__nfet_01v8[cgg] v(sampled)
 set wr_singlescale
 set wr_vecnames
 
@@ -55,12 +71,26 @@ let mos_unit = @m.xrep.msky130_fd_pr__nfet_01v8[cgg]
 let mim_unit = @c.xrepm.c1[capacitance]
 let ratio = mim_unit / mos_unit[length(mos_unit) - 1]
 echo MIM-to-MOS unit ratio $&ratio
+let sampled = v(sampled)[0]
+set sampled = $&sampled
 alterparam mimratio = $&ratio
 reset
 
-* 1 kHz, 128 samples after 0.6 ms: one whole period of the tone, so the
-* record is coherent and the harmonics fall on bins 2 to 10
-tran 20n 1.6m 0.6m
+* 1 kHz, 128 samples after 0.6 ms of clocking: one whole period of the
+* tone, so the record is coherent and the harmonics fall on bins 2 to 10.
+* The record column marks the rows after the hold and the pre-roll.
+tran 20n 1.62m
+meas tran j1_held find v(xdut.j1) at=19u
+meas tran j2_held find v(xdut.j2) at=19u
+meas tran j3_held find v(xdut.j3) at=19u
+meas tran vg_held find v(vvg) at=19u
+let worst = max(abs(j1_held - vg_held), max(abs(j2_held - vg_held), abs(j3_held - vg_held)))
+echo 1 kHz run holds its J nodes at most $&worst V from VVG before the clock starts
+if worst > 0.02
+  echo start state failed, no record written
+  quit
+end
+let record = time ge 0.62m
 let vout = v(vout)
 let v1 = v(xdut.v1)
 let v2 = v(xdut.v2)
@@ -72,26 +102,41 @@ let vdd = v(vdd)
 let idd = -i(vdd)
 let ibias = -i(vbsup)
 let vth = @m.xrep.msky130_fd_pr__nfet_01v8[vth]
-wrdata tran1k.txt vsig vout v1 v2 j1 j2 p1 p2 vdd idd ibias vth
+let sampled = v(sampled)
+wrdata tran1k.txt vsig vout v1 v2 j1 j2 p1 p2 vdd idd ibias vth sampled record
 rusage totaltime
 
 * 4 kHz, where nodes 1 and 2 swing most, for the overdrive only: one period
-* of the tone after 0.3 ms from its own steady state
-alterparam fsig=4k
-reset
-tran 20n 0.55m 0.3m
-let vout = v(vout)
-let v1 = v(xdut.v1)
-let v2 = v(xdut.v2)
-let j1 = v(xdut.j1)
-let j2 = v(xdut.j2)
-let p1 = v(xdut.p1)
-let p2 = v(xdut.p2)
-let vdd = v(vdd)
-let idd = -i(vdd)
-let ibias = -i(vbsup)
-let vth = @m.xrep.msky130_fd_pr__nfet_01v8[vth]
-wrdata tran4k.txt vsig vout v1 v2 j1 j2 p1 p2 vdd idd ibias vth
-rusage totaltime
+* of the tone after 0.3 ms from its own steady state. No mismatch row reads
+* the overdrive, so a sample skips it.
+if $sampled = 0
+  alterparam fsig=4k
+  reset
+  tran 20n 0.57m
+  meas tran j1_held find v(xdut.j1) at=19u
+  meas tran j2_held find v(xdut.j2) at=19u
+  meas tran j3_held find v(xdut.j3) at=19u
+  meas tran vg_held find v(vvg) at=19u
+  let worst = max(abs(j1_held - vg_held), max(abs(j2_held - vg_held), abs(j3_held - vg_held)))
+  echo 4 kHz run holds its J nodes at most $&worst V from VVG before the clock starts
+  if worst > 0.02
+    echo start state failed, no record written
+    quit
+  end
+  let record = time ge 0.32m
+  let vout = v(vout)
+  let v1 = v(xdut.v1)
+  let v2 = v(xdut.v2)
+  let j1 = v(xdut.j1)
+  let j2 = v(xdut.j2)
+  let p1 = v(xdut.p1)
+  let p2 = v(xdut.p2)
+  let vdd = v(vdd)
+  let idd = -i(vdd)
+  let ibias = -i(vbsup)
+  let vth = @m.xrep.msky130_fd_pr__nfet_01v8[vth]
+  wrdata tran4k.txt vsig vout v1 v2 j1 j2 p1 p2 vdd idd ibias vth record
+  rusage totaltime
+end
 .endc
 .end

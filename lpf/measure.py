@@ -105,6 +105,23 @@ def gain_thd(wave, output="vout", phase="p1"):
         raise LpfError(f"{wave.path}: {output}: {error}") from None
 
 # ------------------------------------------------------------------
+# Mismatch sample flag
+# ------------------------------------------------------------------
+
+
+def mismatch_sample(wave):
+    """True where the record's sampled column is 1 throughout, False where
+    it is 0 throughout or absent."""
+    if "sampled" not in wave:
+        return False
+    flag = wave["sampled"]
+    if np.all(flag == 1):
+        return True
+    if np.all(flag == 0):
+        return False
+    raise LpfError(f"{wave.path}: sampled column is neither 0 nor 1 throughout")
+
+# ------------------------------------------------------------------
 # Power and overdrive
 # ------------------------------------------------------------------
 

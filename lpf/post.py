@@ -14,12 +14,16 @@ from lpf.wave import read_wave
 
 def tran_figures(folder):
     run_1k = read_wave(folder / "tran1k.txt")
-    run_4k = read_wave(folder / "tran4k.txt")
     gain_db, thd_db = measure.gain_thd(run_1k)
-    return [("gain_db",     f"{gain_db:.4f}"),
-            ("thd_db",      f"{thd_db:.4f}"),
-            ("power_uw",    f"{measure.power_uw(run_1k):.1f}"),
-            ("overdrive_v", f"{measure.overdrive_v([run_1k, run_4k]):.4f}")]
+    figures = [("gain_db",  f"{gain_db:.4f}"),
+               ("thd_db",   f"{thd_db:.4f}"),
+               ("power_uw", f"{measure.power_uw(run_1k):.1f}")]
+
+    # a mismatch sample skips the 4 kHz run, and no sampled row reads the overdrive
+    if measure.mismatch_sample(run_1k):
+        return figures
+    run_4k = read_wave(folder / "tran4k.txt")
+    return figures + [("overdrive_v", f"{measure.overdrive_v([run_1k, run_4k]):.4f}")]
 
 
 def twin_figures(folder):

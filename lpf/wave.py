@@ -74,4 +74,16 @@ def read_wave(path, scale="time"):
     if backward.any():
         raise LpfError(f"{path}:{line_numbers[np.argmax(backward) + 1]}: {scale} goes backward")
 
+    # A deck that checks its own start state runs from t = 0 and marks the
+    # rows after its pre-roll in a record column, so only those are read.
+    if "record" in header:
+        flag = data[:, header.index("record")]
+        if not np.all((flag == 0) | (flag == 1)):
+            raise LpfError(f"{path}: record column holds values other than 0 and 1")
+        if np.any(np.diff(flag) < 0):
+            raise LpfError(f"{path}: record column falls back to 0 after the record starts")
+        if np.count_nonzero(flag) < 2:
+            raise LpfError(f"{path}: fewer than two rows in the record")
+        data = data[flag == 1]
+
     return Wave(path, {name: data[:, index] for index, name in enumerate(header)})

@@ -364,6 +364,35 @@ def test_post_tran(tmp_path, capsys):
     assert float(printed["overdrive_v"]) == pytest.approx(0.55, abs=1e-4)
 
 
+def test_post_tran_sample_skips_4k(tmp_path, capsys):
+    record = tran_record(output={1: 0.5, 2: 5e-4})
+    record["sampled"] = np.ones_like(record["time"])
+    write_wave(tmp_path / "tran1k.txt", record)
+
+    assert post.main(["tran", "--dir", str(tmp_path)]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert list(printed) == ["gain_db", "thd_db", "power_uw"]
+
+
+def test_post_tran_nominal_needs_4k(tmp_path, capsys):
+    record = tran_record()
+    record["sampled"] = np.zeros_like(record["time"])
+    write_wave(tmp_path / "tran1k.txt", record)
+
+    assert post.main(["tran", "--dir", str(tmp_path)]) == 1
+    assert "tran4k.txt: no such waveform file" in capsys.readouterr().err
+
+
+def test_post_tran_mixed_flag_fails(tmp_path, capsys):
+    record = tran_record()
+    record["sampled"] = np.zeros_like(record["time"])
+    record["sampled"][-1] = 1.0
+    write_wave(tmp_path / "tran1k.txt", record)
+
+    assert post.main(["tran", "--dir", str(tmp_path)]) == 1
+    assert "sampled column is neither 0 nor 1 throughout" in capsys.readouterr().err
+
+
 def test_post_fails_without_files(tmp_path):
     result = subprocess.run([sys.executable, "-m", "lpf.post", "startup", "--dir", str(tmp_path)],
                             cwd=REPO, capture_output=True, text=True)

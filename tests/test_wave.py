@@ -50,3 +50,37 @@ def test_post_exits_one_on_a_cut_record(tmp_path, capsys):
     (tmp_path / "startup.txt").write_bytes(GOOD.encode()[:-3])
     assert post.main(["startup", "--dir", str(tmp_path)]) == 1
     assert "cut" in capsys.readouterr().err
+
+
+# ------------------------------------------------------------------
+# Record window
+# ------------------------------------------------------------------
+
+def record_file(tmp_path, flags):
+    lines = [" time  vout  record"]
+    for index, flag in enumerate(flags):
+        lines.append(f" {index * 1e-6:.8e}  {0.5 + 0.1 * index:.8e}  {flag:.8e}")
+    path = tmp_path / "record.txt"
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def test_record_column_keeps_the_rows_after_the_preroll(tmp_path):
+    wave = read_wave(record_file(tmp_path, [0, 0, 0, 1, 1]))
+    assert list(wave["time"]) == pytest.approx([3e-6, 4e-6])
+    assert list(wave["vout"]) == pytest.approx([0.8, 0.9])
+
+
+def test_record_column_that_falls_back_fails(tmp_path):
+    with pytest.raises(LpfError, match="falls back"):
+        read_wave(record_file(tmp_path, [0, 1, 1, 0, 1]))
+
+
+def test_record_column_with_another_value_fails(tmp_path):
+    with pytest.raises(LpfError, match="other than 0 and 1"):
+        read_wave(record_file(tmp_path, [0, 0, 0.5, 1, 1]))
+
+
+def test_record_of_one_row_fails(tmp_path):
+    with pytest.raises(LpfError, match="fewer than two rows"):
+        read_wave(record_file(tmp_path, [0, 0, 0, 0, 1]))
