@@ -53,6 +53,11 @@ JUNCTION_F = {1: 22e-12, 2: 19e-12, 3: 1.4e-12}
 TONE_PREROLL = "0.3m"
 TONE_STOP    = "1.3m"
 
+# The distortion tone settles the transistors' residue before its record,
+# since the THD at 0.3 ms still reads several dB above the settled one.
+DISTORTION_PREROLL = "1.6m"
+DISTORTION_STOP    = "2.6m"
+
 
 def printed(text, name):
     found = re.findall(rf"(?m)^{re.escape(name)}\s*=\s*(\S+)", text)
@@ -253,6 +258,39 @@ wrdata tone.txt vsig vout p1 vdd
 """
 
 # ------------------------------------------------------------------
+# Transistor distortion at 1 kHz, 1.0 Vpp
+# ------------------------------------------------------------------
+
+
+def distortion_deck(header, netlist, ratio):
+    return f"""model bench, transistor 1 kHz distortion
+.include {header}
+.include {netlist}
+.include filter.spice
+.include {ROOT}/benches/fixture.spice
+.include {ROOT}/benches/steady.spice
+.option num_threads=1
+.param asig={AMPLITUDE} mimratio={ratio:.6f}
+vsig vsig 0 sin({{vdd/2}} {{asig}} 1k)
+rsig vsig vin 600
+xdut vdd 0 clk vin vout ibias vcm vvg vl1 vl2 lpf_top
+.ic v(xdut.v1)={{{VL} + asig*mimratio*start_v1_1k}} v(xdut.v2)={{{VL} + asig*mimratio*start_v2_1k}}
+.ic v(vout)={{vdd/2 + asig*start_vout_1k}}
+.ic v(xdut.j1)={VVG} v(xdut.j2)={VVG} v(xdut.j3)={VVG}
+.control
+save v(vsig) v(vout) v(xdut.p1) v(vdd)
+set wr_singlescale
+set wr_vecnames
+tran 20n {DISTORTION_STOP} {DISTORTION_PREROLL}
+let vout = v(vout)
+let p1 = v(xdut.p1)
+let vdd = v(vdd)
+wrdata distortion.txt vsig vout p1 vdd
+.endc
+.end
+"""
+
+# ------------------------------------------------------------------
 # Main
 # ------------------------------------------------------------------
 
@@ -300,7 +338,8 @@ def main():
               "CP_J1": JUNCTION_F[1], "CP_J2": JUNCTION_F[2], "CP_J3": JUNCTION_F[3]}
     for name, capacitor in capacitors.items():
         if capacitor.kind == "mos":
-            params[f"N_{name}"] = capacitor.units + capacitor.coupling_f / mos_unit
+            params[f"N_{name}"] = capacitor.units
+            params[f"CL_{name}"] = capacitor.coupling_f
         else:
             params[f"C_{name}"] = capacitor.units * mim_unit + capacitor.coupling_f
     params.update(otas)
@@ -314,10 +353,14 @@ def main():
     # transistors
     run_deck("model", folder, "tone", tone_deck(header, netlist, mim_unit / mos_unit),
              timeout=3600)
+    run_deck("model", folder, "distortion", distortion_deck(header, netlist, mim_unit / mos_unit),
+             timeout=3600)
     try:
         tran_gain_db, _ = measure.gain_thd(read_wave(folder / "tone.txt"))
+        _, tran_thd_db = measure.gain_thd(read_wave(folder / "distortion.txt"))
     except LpfError as error:
         sys.exit(f"model: {error}")
+    slew_ratio = min(otas[f"OTA{index}_SR_FALL"] / otas[f"OTA{index}_SR_RISE"] for index in LOOPS)
 
     print(f"mos_unit_ff = {mos_unit * 1e15:.2f}")
     print(f"mim_unit_ff = {mim_unit * 1e15:.2f}")
@@ -327,7 +370,10 @@ def main():
         print(f"ota{index}_fu_mhz = {otas[f'OTA{index}_FU'] / 1e6:.3f}")
         print(f"ota{index}_slew_rise_v_us = {otas[f'OTA{index}_SR_RISE'] / 1e6:.3f}")
         print(f"ota{index}_slew_fall_v_us = {otas[f'OTA{index}_SR_FALL'] / 1e6:.3f}")
+    print(f"slew_ratio = {slew_ratio:.3f}")
     print(f"model_thd_db = {figures['thd_db']:.2f}")
+    print(f"tran_thd_db = {tran_thd_db:.2f}")
+    print(f"thd_error_db = {figures['thd_db'] - tran_thd_db:.2f}")
     print(f"tran_gain_db = {tran_gain_db:.4f}")
     print(f"gain_db = {figures['gain_db']:.4f}")
     print(f"ripple_db = {figures['ripple_db']:.4f}")

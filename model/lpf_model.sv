@@ -22,6 +22,14 @@ module lpf_model #(
     parameter real N_K21        = 38.0,
     parameter real N_K23        = 30.0,
 
+    // linear capacitance in parallel with the MOS units (extracted wiring)
+    parameter real CL_C1        = 0.0,
+    parameter real CL_D1        = 0.0,
+    parameter real CL_K12       = 0.0,
+    parameter real CL_C2        = 0.0,
+    parameter real CL_K21       = 0.0,
+    parameter real CL_K23       = 0.0,
+
     // MIM capacitors
     parameter real C_CIN        = 74 * 102.2e-15,
     parameter real C_C3         = 201 * 102.2e-15,
@@ -131,6 +139,17 @@ module lpf_model #(
         return MOS_C0 + d * (MOS_C1 + d * (MOS_C2 + d * MOS_C3));
     endfunction
 
+    // A MOS capacitor is its units and the wiring in parallel with them. The
+    // wiring is linear, so the charge mirror leaves a residue in proportion to
+    // the linear share, which differs from one capacitor to the next.
+    function real mos_charge(input real units, input real linear, input real x);
+        return units * unit_charge(x) + linear * (x - X0);
+    endfunction
+
+    function real mos_capacitance(input real units, input real linear, input real x);
+        return units * unit_capacitance(x) + linear;
+    endfunction
+
     // each side conducts in proportion to its own gate overdrive
     function real switch_resistance(input real v);
         real conductance;
@@ -151,18 +170,19 @@ module lpf_model #(
                              input real vj);
         case (junction)
             1: if (integrating)
-                   return -(N_C1 + N_D1) * unit_charge(v - vj) - N_K21 * unit_charge(v2 - vj)
+                   return -mos_charge(N_C1, CL_C1, v - vj) - mos_charge(N_D1, CL_D1, v - vj)
+                          - mos_charge(N_K21, CL_K21, v2 - vj)
                           - C_CIN * (VCM - vj);
                else
-                   return -N_C1 * unit_charge(v - vj);
+                   return -mos_charge(N_C1, CL_C1, v - vj);
             2: if (integrating)
-                   return -N_C2 * unit_charge(v - vj) - N_K12 * unit_charge(VL1 - vj)
+                   return -mos_charge(N_C2, CL_C2, v - vj) - mos_charge(N_K12, CL_K12, VL1 - vj)
                           - C_K32 * (v3 - vj);
                else
-                   return -N_C2 * unit_charge(v - vj);
+                   return -mos_charge(N_C2, CL_C2, v - vj);
             default:
                if (integrating)
-                   return -(C_C3 + C_D3) * (v - vj) - N_K23 * unit_charge(VL2 - vj);
+                   return -(C_C3 + C_D3) * (v - vj) - mos_charge(N_K23, CL_K23, VL2 - vj);
                else
                    return -C_C3 * (v - vj);
         endcase
@@ -292,7 +312,7 @@ module lpf_model #(
     endtask
 
     initial begin : constants
-        real unit1, unit2;
+        real c1, d1, k12, c2, k21, k23;
 
         gain_mid = '{OTA1_GAIN, OTA2_GAIN, OTA3_GAIN};
         offset   = '{OTA1_OFFSET, OTA2_OFFSET, OTA3_OFFSET};
@@ -314,17 +334,20 @@ module lpf_model #(
             gain_mid[ota] = gain_mid[ota] / (1 - ratio ** 2);
         end
 
-        unit1 = unit_capacitance(VL1 - VVG);
-        unit2 = unit_capacitance(VL2 - VVG);
-        if (!(unit1 > 0 && unit2 > 0 && T_ON > 0))
+        c1  = mos_capacitance(N_C1, CL_C1, VL1 - VVG);
+        d1  = mos_capacitance(N_D1, CL_D1, VL1 - VVG);
+        k12 = mos_capacitance(N_K12, CL_K12, VL1 - VVG);
+        c2  = mos_capacitance(N_C2, CL_C2, VL2 - VVG);
+        k21 = mos_capacitance(N_K21, CL_K21, VL2 - VVG);
+        k23 = mos_capacitance(N_K23, CL_K23, VL2 - VVG);
+        if (!(c1 > 0 && d1 > 0 && k12 > 0 && c2 > 0 && k21 > 0 && k23 > 0 && T_ON > 0))
             $fatal(1, "lpf_model: unit capacitance or T_ON not positive");
 
-        operating_point(1, RUN,  (N_C1 + N_D1) * unit1, N_K21 * unit2 + C_CIN,
-                        N_D1 * unit1 + N_K21 * unit2 + C_CIN, CP_J1);
-        operating_point(2, RUN,  N_C2 * unit2, N_K12 * unit1 + C_K32, N_K12 * unit1 + C_K32, CP_J2);
-        operating_point(3, RUN,  C_C3 + C_D3, N_K23 * unit2, N_K23 * unit2 + C_D3, CP_J3);
-        operating_point(1, HOLD, N_C1 * unit1, 0.0, 0.0, CP_J1);
-        operating_point(2, HOLD, N_C2 * unit2, 0.0, 0.0, CP_J2);
+        operating_point(1, RUN,  c1 + d1, k21 + C_CIN, d1 + k21 + C_CIN, CP_J1);
+        operating_point(2, RUN,  c2, k12 + C_K32, k12 + C_K32, CP_J2);
+        operating_point(3, RUN,  C_C3 + C_D3, k23, k23 + C_D3, CP_J3);
+        operating_point(1, HOLD, c1, 0.0, 0.0, CP_J1);
+        operating_point(2, HOLD, c2, 0.0, 0.0, CP_J2);
         operating_point(3, HOLD, C_C3, 0.0, 0.0, CP_J3);
     end
 
@@ -340,8 +363,8 @@ module lpf_model #(
         vj1 = VVG;
         vj2 = VVG;
         vj3 = VVG;
-        qc1 = -N_C1 * unit_charge(VL1 - VVG);
-        qc2 = -N_C2 * unit_charge(VL2 - VVG);
+        qc1 = -mos_charge(N_C1, CL_C1, VL1 - VVG);
+        qc2 = -mos_charge(N_C2, CL_C2, VL2 - VVG);
         qc3 = -C_C3 * (VCM - VVG);
         cin_top  = VCM;
         k12_gate = VL1;
@@ -364,10 +387,10 @@ module lpf_model #(
             v3  = settle(3, v3, target_output(3, HOLD, qc3, v3), tau_hold[3]);
             vj3 = junction_from_charge(3, HOLD, v3, qc3, vj3);
 
-            charge = qc2 - N_K12 * unit_charge(k12_gate - VVG) - C_K32 * (VCM - VVG);
+            charge = qc2 - mos_charge(N_K12, CL_K12, k12_gate - VVG) - C_K32 * (VCM - VVG);
             v2  = settle(2, v2, target_output(2, RUN, charge, v2), tau_run[2]);
             vj2 = junction_from_charge(2, RUN, v2, charge, vj2);
-            qc2 = -N_C2 * unit_charge(v2 - vj2);
+            qc2 = -mos_charge(N_C2, CL_C2, v2 - vj2);
 
             k23_gate = v2;
             cin_top  = sampled_top(vin);
@@ -387,13 +410,13 @@ module lpf_model #(
             v2  = settle(2, v2, target_output(2, HOLD, qc2, v2), tau_hold[2]);
             vj2 = junction_from_charge(2, HOLD, v2, qc2, vj2);
 
-            charge = qc1 - N_D1 * unit_charge(VL1 - VVG) - N_K21 * unit_charge(VL2 - VVG)
+            charge = qc1 - mos_charge(N_D1, CL_D1, VL1 - VVG) - mos_charge(N_K21, CL_K21, VL2 - VVG)
                      - C_CIN * (cin_top - VVG);
             v1  = settle(1, v1, target_output(1, RUN, charge, v1), tau_run[1]);
             vj1 = junction_from_charge(1, RUN, v1, charge, vj1);
-            qc1 = -N_C1 * unit_charge(v1 - vj1);
+            qc1 = -mos_charge(N_C1, CL_C1, v1 - vj1);
 
-            charge = qc3 - N_K23 * unit_charge(k23_gate - VVG) - C_D3 * (VCM - VVG);
+            charge = qc3 - mos_charge(N_K23, CL_K23, k23_gate - VVG) - C_D3 * (VCM - VVG);
             v3  = settle(3, v3, target_output(3, RUN, charge, v3), tau_run[3]);
             vj3 = junction_from_charge(3, RUN, v3, charge, vj3);
             qc3 = -C_C3 * (v3 - vj3);

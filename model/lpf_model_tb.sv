@@ -33,6 +33,8 @@ module lpf_model_tb;
         .VCM         (VCM),          .R_SOURCE    (R_SOURCE),     .X0          (X0),
         .N_C1        (N_C1),         .N_D1        (N_D1),         .N_K12       (N_K12),
         .N_C2        (N_C2),         .N_K21       (N_K21),        .N_K23       (N_K23),
+        .CL_C1       (CL_C1),        .CL_D1       (CL_D1),        .CL_K12      (CL_K12),
+        .CL_C2       (CL_C2),        .CL_K21      (CL_K21),       .CL_K23      (CL_K23),
         .C_CIN       (C_CIN),        .C_C3        (C_C3),         .C_D3        (C_D3),
         .C_K32       (C_K32),        .CP_J1       (CP_J1),        .CP_J2       (CP_J2),
         .CP_J3       (CP_J3),        .MOS_C0      (MOS_C0),       .MOS_C1      (MOS_C1),

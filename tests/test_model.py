@@ -86,6 +86,31 @@ def test_charge_mirror_cancels_unit_cv(tmp_path):
     assert thd_db < -100
 
 
+# Wiring in parallel with one capacitor's units gives it a linear share that
+# its mirror partners lack; an equal share on every MOS capacitor cancels again.
+def linear_share(share, names):
+    return {f"CL_{name}": share * IDEAL[MOS_UNITS[name]] * IDEAL["MOS_C0"] for name in names}
+
+
+def test_linear_share_breaks_the_mirror(tmp_path):
+    one = model.updated(IDEAL, {**UNIT_CV, **linear_share(0.01, ["C1"])})
+    every = model.updated(IDEAL, {**UNIT_CV, **linear_share(0.01, MOS_UNITS)})
+    (_, thd_one_db), = model_db(tmp_path / "one", one, TONES[:1])
+    (_, thd_every_db), = model_db(tmp_path / "every", every, TONES[:1])
+    assert thd_one_db > -100
+    assert thd_every_db < -100
+
+
+def test_linear_share_adds_capacitance(tmp_path):
+    shared = model.updated(IDEAL, linear_share(0.5, ["C1"]))
+    caps = ladder_caps(IDEAL)
+    caps["C1"] *= 1.5
+    expected = 20 * np.log10(abs(input_transfer(caps, 1e3)))
+    (gain_db, _), = model_db(tmp_path, shared, TONES[:1])
+    assert gain_db == pytest.approx(expected, abs=TOLERANCE)
+    assert abs(gain_db - ladder_db(IDEAL, 1e3)) > TOLERANCE
+
+
 def test_finite_gain_lowers_gain(tmp_path):
     # From -2 V to 12 V the levels sit far off mid-range, where GAIN_MID must
     # restore GAIN, and the transfer is close to linear over the swing.
