@@ -23,7 +23,7 @@ from lpf import LpfError, measure                        # noqa: E402
 from lpf import model                                    # noqa: E402
 from lpf.bench import LOOPS, MIM_F, environment, run_deck   # noqa: E402
 from lpf.characterise import (slew_rates, switch_conductance, switch_law,   # noqa: E402
-                              unit_polynomial, unity_gain_hz)
+                              tail_time_constants, unit_polynomial, unity_gain_hz)
 from lpf.ladder import ladder_capacitors, upper_levels   # noqa: E402
 from lpf.wave import read_wave                           # noqa: E402
 
@@ -41,6 +41,11 @@ UNIT_GATES = np.round(np.arange(0.70, 1.7501, 0.05), 2)
 # the fixture's clock; about 30 ns of each half period is the phases' gap
 CLOCK_PERIOD = 7.8125e-6
 NONOVERLAP   = 30e-9
+T_ON         = CLOCK_PERIOD / 2 - NONOVERLAP
+
+# edges of the pulse in the loop deck
+RISE_AT = 110e-9
+FALL_AT = PULSE_US * 1e-6 + 10e-9
 
 # Junction capacitance to ground besides the switched capacitors: the
 # integrating unit's channel-to-body depletion and the OTA input. Estimates,
@@ -212,6 +217,12 @@ def ota_parameters(folder, static):
         level = printed(static, f"level{index}")
         rise, fall = slew_rates(step["time"], step[f"v(out{index})"], level,
                                 level + STEP_V * (1 + junction / feedback))
+
+        # tails over the second half of an integrating phase after each edge
+        time, output = step["time"], step[f"v(out{index})"]
+        low, high = (np.interp(moment, time, output) for moment in (RISE_AT - 10e-9, FALL_AT - 10e-9))
+        tail_rise, tail_fall = tail_time_constants(time, output, low, high, RISE_AT, FALL_AT,
+                                                   T_ON / 2, T_ON)
         params.update({f"OTA{index}_GAIN":    printed(static, f"gain{index}"),
                        f"OTA{index}_OFFSET":  printed(static, f"offset{index}"),
                        f"OTA{index}_LEVEL":   level,
@@ -220,7 +231,9 @@ def ota_parameters(folder, static):
                        f"OTA{index}_FU":      unity_gain_hz(response["frequency"],
                                                             response[f"loaded{index}"]),
                        f"OTA{index}_SR_RISE": rise,
-                       f"OTA{index}_SR_FALL": fall})
+                       f"OTA{index}_SR_FALL": fall,
+                       f"OTA{index}_TAIL_RISE": tail_rise,
+                       f"OTA{index}_TAIL_FALL": tail_fall})
     return params
 
 
@@ -330,7 +343,7 @@ def main():
         sys.exit(f"model: {error}")
 
     # parameters
-    params = {"T_CLOCK": CLOCK_PERIOD, "T_ON": CLOCK_PERIOD / 2 - NONOVERLAP, "R_SOURCE": 600.0,
+    params = {"T_CLOCK": CLOCK_PERIOD, "T_ON": T_ON, "R_SOURCE": 600.0,
               "VDD": vdd, "VVG": VVG, "VL1": VL, "VL2": VL, "VCM": vdd / 2, "X0": VL - VVG,
               "MOS_C0": coefficients[0], "MOS_C1": coefficients[1],
               "MOS_C2": coefficients[2], "MOS_C3": coefficients[3],

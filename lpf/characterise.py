@@ -121,3 +121,20 @@ def slew_rates(time, output, low_v, high_v):
     fall_start = crossing_time(time, output, levels[1], False, rise_end)
     fall_end = crossing_time(time, output, levels[0], False, fall_start)
     return span / (rise_end - rise_start), span / (fall_end - fall_start)
+
+
+def tail_time_constants(time, output, low_v, high_v, rise_at, fall_at, early, late):
+    """Time constants of the last part of a pulse response, rise and fall, each
+    from the residue to the settled level at early and late seconds after its edge."""
+    time, output = np.asarray(time, dtype=float), np.asarray(output, dtype=float)
+    if time.shape != output.shape or time.size < 4:
+        raise LpfError("pulse response needs matching time and output points")
+    if not 0 < early < late:
+        raise LpfError("tail needs 0 < early < late")
+    constants = []
+    for edge, settled in ((rise_at, high_v), (fall_at, low_v)):
+        residue = [abs(np.interp(edge + delay, time, output) - settled) for delay in (early, late)]
+        if residue[1] <= 0 or residue[1] >= residue[0]:
+            raise LpfError(f"pulse response does not settle after {edge * 1e6:.2f} us")
+        constants.append((late - early) / np.log(residue[0] / residue[1]))
+    return tuple(float(value) for value in constants)

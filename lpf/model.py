@@ -86,6 +86,8 @@ PARAMETERS = {
     "OTA1_FU":      1e12,
     "OTA1_SR_RISE": 1e12,
     "OTA1_SR_FALL": 1e12,
+    "OTA1_TAIL_RISE": 0.0,
+    "OTA1_TAIL_FALL": 0.0,
     "OTA2_GAIN":    1e9,
     "OTA2_OFFSET":  0.0,
     "OTA2_VMIN":    0.0,
@@ -94,6 +96,8 @@ PARAMETERS = {
     "OTA2_FU":      1e12,
     "OTA2_SR_RISE": 1e12,
     "OTA2_SR_FALL": 1e12,
+    "OTA2_TAIL_RISE": 0.0,
+    "OTA2_TAIL_FALL": 0.0,
     "OTA3_GAIN":    1e9,
     "OTA3_OFFSET":  0.0,
     "OTA3_VMIN":    0.0,
@@ -102,6 +106,8 @@ PARAMETERS = {
     "OTA3_FU":      1e12,
     "OTA3_SR_RISE": 1e12,
     "OTA3_SR_FALL": 1e12,
+    "OTA3_TAIL_RISE": 0.0,
+    "OTA3_TAIL_FALL": 0.0,
     "TG_GN":        1e12,
     "TG_VN":        0.0,
     "TG_GP":        1e12,
@@ -114,7 +120,8 @@ OTAS = (1, 2, 3)
 # keep their given values in every run.
 GROUPS = {
     "ota_gain":     [f"OTA{k}_{name}" for k in OTAS for name in ("GAIN", "OFFSET", "VMIN", "VMAX")],
-    "ota_settling": [f"OTA{k}_{name}" for k in OTAS for name in ("FU", "SR_RISE", "SR_FALL")]
+    "ota_settling": [f"OTA{k}_{name}" for k in OTAS
+                     for name in ("FU", "SR_RISE", "SR_FALL", "TAIL_RISE", "TAIL_FALL")]
                     + ["CP_J1", "CP_J2", "CP_J3"],
     "switches":     ["TG_GN", "TG_VN", "TG_GP", "TG_VP"],
     "mos_cv":       ["MOS_C1", "MOS_C2", "MOS_C3"],

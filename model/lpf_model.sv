@@ -56,6 +56,8 @@ module lpf_model #(
     parameter real OTA1_FU      = 1e12,
     parameter real OTA1_SR_RISE = 1e12,
     parameter real OTA1_SR_FALL = 1e12,
+    parameter real OTA1_TAIL_RISE = 0.0,
+    parameter real OTA1_TAIL_FALL = 0.0,
 
     parameter real OTA2_GAIN    = 1e9,
     parameter real OTA2_OFFSET  = 0.0,
@@ -65,6 +67,8 @@ module lpf_model #(
     parameter real OTA2_FU      = 1e12,
     parameter real OTA2_SR_RISE = 1e12,
     parameter real OTA2_SR_FALL = 1e12,
+    parameter real OTA2_TAIL_RISE = 0.0,
+    parameter real OTA2_TAIL_FALL = 0.0,
 
     parameter real OTA3_GAIN    = 1e9,
     parameter real OTA3_OFFSET  = 0.0,
@@ -74,6 +78,8 @@ module lpf_model #(
     parameter real OTA3_FU      = 1e12,
     parameter real OTA3_SR_RISE = 1e12,
     parameter real OTA3_SR_FALL = 1e12,
+    parameter real OTA3_TAIL_RISE = 0.0,
+    parameter real OTA3_TAIL_FALL = 0.0,
 
     // transmission gate, NMOS and PMOS in triode
     parameter real TG_GN        = 1e12,
@@ -116,6 +122,8 @@ module lpf_model #(
     real fu         [1:3];
     real sr_rise    [1:3];
     real sr_fall    [1:3];
+    real tail_rise  [1:3];
+    real tail_fall  [1:3];
     real tau_run    [1:3];
     real tau_hold   [1:3];
     real cap_run    [1:3];
@@ -277,6 +285,15 @@ module lpf_model #(
         return target - direction * rate * tau * $exp(-(T_ON - slewing) / tau);
     endfunction
 
+    // In the integrating phase the last part of a step settles with the
+    // tail time constant of the OTA's own pulse response, where that is
+    // slower than the loop's crossover, and it differs by direction.
+    function real settle_run(input int ota, input real start, input real target);
+        real tail;
+        tail = target < start ? tail_fall[ota] : tail_rise[ota];
+        return settle(ota, start, target, tail > tau_run[ota] ? tail : tau_run[ota]);
+    endfunction
+
     // CIN's top starts each phase 1 from VCM.
     function real sampled_top(input real v);
         real tau;
@@ -323,6 +340,8 @@ module lpf_model #(
         fu       = '{OTA1_FU, OTA2_FU, OTA3_FU};
         sr_rise  = '{OTA1_SR_RISE, OTA2_SR_RISE, OTA3_SR_RISE};
         sr_fall  = '{OTA1_SR_FALL, OTA2_SR_FALL, OTA3_SR_FALL};
+        tail_rise = '{OTA1_TAIL_RISE, OTA2_TAIL_RISE, OTA3_TAIL_RISE};
+        tail_fall = '{OTA1_TAIL_FALL, OTA2_TAIL_FALL, OTA3_TAIL_FALL};
 
         for (int ota = 1; ota <= 3; ota++) begin
             real level, ratio;
@@ -388,7 +407,7 @@ module lpf_model #(
             vj3 = junction_from_charge(3, HOLD, v3, qc3, vj3);
 
             charge = qc2 - mos_charge(N_K12, CL_K12, k12_gate - VVG) - C_K32 * (VCM - VVG);
-            v2  = settle(2, v2, target_output(2, RUN, charge, v2), tau_run[2]);
+            v2  = settle_run(2, v2, target_output(2, RUN, charge, v2));
             vj2 = junction_from_charge(2, RUN, v2, charge, vj2);
             qc2 = -mos_charge(N_C2, CL_C2, v2 - vj2);
 
@@ -412,12 +431,12 @@ module lpf_model #(
 
             charge = qc1 - mos_charge(N_D1, CL_D1, VL1 - VVG) - mos_charge(N_K21, CL_K21, VL2 - VVG)
                      - C_CIN * (cin_top - VVG);
-            v1  = settle(1, v1, target_output(1, RUN, charge, v1), tau_run[1]);
+            v1  = settle_run(1, v1, target_output(1, RUN, charge, v1));
             vj1 = junction_from_charge(1, RUN, v1, charge, vj1);
             qc1 = -mos_charge(N_C1, CL_C1, v1 - vj1);
 
             charge = qc3 - mos_charge(N_K23, CL_K23, k23_gate - VVG) - C_D3 * (VCM - VVG);
-            v3  = settle(3, v3, target_output(3, RUN, charge, v3), tau_run[3]);
+            v3  = settle_run(3, v3, target_output(3, RUN, charge, v3));
             vj3 = junction_from_charge(3, RUN, v3, charge, vj3);
             qc3 = -C_C3 * (v3 - vj3);
 

@@ -7,7 +7,7 @@ import pytest
 
 from lpf import LpfError
 from lpf.characterise import (slew_rates, switch_conductance, switch_law,
-                              unit_polynomial, unity_gain_hz)
+                              tail_time_constants, unit_polynomial, unity_gain_hz)
 
 # ------------------------------------------------------------------
 # Bench grids
@@ -171,3 +171,28 @@ def test_pulse_never_returns_fails():
 def test_pulse_short_of_step_fails():
     with pytest.raises(LpfError, match="never rises"):
         slew_rates(TIME, pulse(5e6, 2e6), LOW_V, LOW_V + 2 * STEP_V)
+
+
+# ------------------------------------------------------------------
+# OTA tail
+# ------------------------------------------------------------------
+
+
+def tail_pulse(rise_tau, fall_tau):
+    up = np.where(TIME > 0.11e-6, 1 - np.exp(-(TIME - 0.11e-6) / rise_tau), 0)
+    down = np.where(TIME > 8.01e-6, 1 - np.exp(-(TIME - 8.01e-6) / fall_tau), 0)
+    return LOW_V + STEP_V * (up - down)
+
+
+@pytest.mark.parametrize("rise_tau, fall_tau", [(0.4e-6, 0.7e-6), (0.7e-6, 0.4e-6)])
+def test_tail_time_constants(rise_tau, fall_tau):
+    tails = tail_time_constants(TIME, tail_pulse(rise_tau, fall_tau), LOW_V, LOW_V + STEP_V,
+                                0.11e-6, 8.01e-6, 1.9e-6, 3.8e-6)
+    assert tails == pytest.approx((rise_tau, fall_tau), rel=1e-2)
+
+
+def test_tail_that_never_settles_fails():
+    output = tail_pulse(0.4e-6, 0.7e-6)
+    output[TIME > 9e-6] = LOW_V + 0.5 * STEP_V
+    with pytest.raises(LpfError, match="does not settle"):
+        tail_time_constants(TIME, output, LOW_V, LOW_V + STEP_V, 0.11e-6, 8.01e-6, 1.9e-6, 3.8e-6)

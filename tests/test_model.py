@@ -111,6 +111,18 @@ def test_linear_share_adds_capacitance(tmp_path):
     assert abs(gain_db - ladder_db(IDEAL, 1e3)) > TOLERANCE
 
 
+# A slow tail on one OTA's falling steps leaves a residue that follows the
+# direction of the step, so the THD rises; an equal tail both ways is linear.
+def test_tail_by_direction(tmp_path):
+    settling = {"OTA3_FU": 2e6, "OTA3_SR_RISE": 1e12, "OTA3_SR_FALL": 1e12}
+    both = model.updated(IDEAL, {**settling, "OTA3_TAIL_RISE": 0.6e-6, "OTA3_TAIL_FALL": 0.6e-6})
+    falling = model.updated(IDEAL, {**settling, "OTA3_TAIL_FALL": 0.6e-6})
+    (_, thd_both_db), = model_db(tmp_path / "both", both, TONES[:1])
+    (_, thd_falling_db), = model_db(tmp_path / "falling", falling, TONES[:1])
+    assert thd_both_db < -120
+    assert thd_falling_db > thd_both_db + 20
+
+
 def test_finite_gain_lowers_gain(tmp_path):
     # From -2 V to 12 V the levels sit far off mid-range, where GAIN_MID must
     # restore GAIN, and the transfer is close to linear over the swing.
