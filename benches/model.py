@@ -23,7 +23,7 @@ from lpf import LpfError, measure                        # noqa: E402
 from lpf import model                                    # noqa: E402
 from lpf.bench import LOOPS, MIM_F, environment, run_deck   # noqa: E402
 from lpf.characterise import (slew_rates, switch_conductance, switch_law,   # noqa: E402
-                              unit_polynomial, unity_gain_hz)
+                              tail_time_constants, unit_polynomial, unity_gain_hz)
 from lpf.ladder import ladder_capacitors, upper_levels   # noqa: E402
 from lpf.wave import read_wave                           # noqa: E402
 
@@ -41,6 +41,11 @@ UNIT_GATES = np.round(np.arange(0.70, 1.7501, 0.05), 2)
 # the fixture's clock; about 30 ns of each half period is the phases' gap
 CLOCK_PERIOD = 7.8125e-6
 NONOVERLAP   = 30e-9
+T_ON         = CLOCK_PERIOD / 2 - NONOVERLAP
+
+# edges of the pulse in the loop deck
+RISE_AT = 110e-9
+FALL_AT = PULSE_US * 1e-6 + 10e-9
 
 # Junction capacitance to ground besides the switched capacitors: the
 # integrating unit's channel-to-body depletion and the OTA input. Estimates,
@@ -52,6 +57,11 @@ JUNCTION_F = {1: 22e-12, 2: 19e-12, 3: 1.4e-12}
 # sooner than the THD that the tran bench reads.
 TONE_PREROLL = "0.3m"
 TONE_STOP    = "1.3m"
+
+# The distortion tone settles the transistors' residue before its record,
+# since the THD at 0.3 ms still reads several dB above the settled one.
+DISTORTION_PREROLL = "1.6m"
+DISTORTION_STOP    = "2.6m"
 
 
 def printed(text, name):
@@ -207,6 +217,12 @@ def ota_parameters(folder, static):
         level = printed(static, f"level{index}")
         rise, fall = slew_rates(step["time"], step[f"v(out{index})"], level,
                                 level + STEP_V * (1 + junction / feedback))
+
+        # tails over the second half of an integrating phase after each edge
+        time, output = step["time"], step[f"v(out{index})"]
+        low, high = (np.interp(moment, time, output) for moment in (RISE_AT - 10e-9, FALL_AT - 10e-9))
+        tail_rise, tail_fall = tail_time_constants(time, output, low, high, RISE_AT, FALL_AT,
+                                                   T_ON / 2, T_ON)
         params.update({f"OTA{index}_GAIN":    printed(static, f"gain{index}"),
                        f"OTA{index}_OFFSET":  printed(static, f"offset{index}"),
                        f"OTA{index}_LEVEL":   level,
@@ -215,7 +231,9 @@ def ota_parameters(folder, static):
                        f"OTA{index}_FU":      unity_gain_hz(response["frequency"],
                                                             response[f"loaded{index}"]),
                        f"OTA{index}_SR_RISE": rise,
-                       f"OTA{index}_SR_FALL": fall})
+                       f"OTA{index}_SR_FALL": fall,
+                       f"OTA{index}_TAIL_RISE": tail_rise,
+                       f"OTA{index}_TAIL_FALL": tail_fall})
     return params
 
 
@@ -248,6 +266,39 @@ let vout = v(vout)
 let p1 = v(xdut.p1)
 let vdd = v(vdd)
 wrdata tone.txt vsig vout p1 vdd
+.endc
+.end
+"""
+
+# ------------------------------------------------------------------
+# Transistor distortion at 1 kHz, 1.0 Vpp
+# ------------------------------------------------------------------
+
+
+def distortion_deck(header, netlist, ratio):
+    return f"""model bench, transistor 1 kHz distortion
+.include {header}
+.include {netlist}
+.include filter.spice
+.include {ROOT}/benches/fixture.spice
+.include {ROOT}/benches/steady.spice
+.option num_threads=1
+.param asig={AMPLITUDE} mimratio={ratio:.6f}
+vsig vsig 0 sin({{vdd/2}} {{asig}} 1k)
+rsig vsig vin 600
+xdut vdd 0 clk vin vout ibias vcm vvg vl1 vl2 lpf_top
+.ic v(xdut.v1)={{{VL} + asig*mimratio*start_v1_1k}} v(xdut.v2)={{{VL} + asig*mimratio*start_v2_1k}}
+.ic v(vout)={{vdd/2 + asig*start_vout_1k}}
+.ic v(xdut.j1)={VVG} v(xdut.j2)={VVG} v(xdut.j3)={VVG}
+.control
+save v(vsig) v(vout) v(xdut.p1) v(vdd)
+set wr_singlescale
+set wr_vecnames
+tran 20n {DISTORTION_STOP} {DISTORTION_PREROLL}
+let vout = v(vout)
+let p1 = v(xdut.p1)
+let vdd = v(vdd)
+wrdata distortion.txt vsig vout p1 vdd
 .endc
 .end
 """
@@ -292,7 +343,7 @@ def main():
         sys.exit(f"model: {error}")
 
     # parameters
-    params = {"T_CLOCK": CLOCK_PERIOD, "T_ON": CLOCK_PERIOD / 2 - NONOVERLAP, "R_SOURCE": 600.0,
+    params = {"T_CLOCK": CLOCK_PERIOD, "T_ON": T_ON, "R_SOURCE": 600.0,
               "VDD": vdd, "VVG": VVG, "VL1": VL, "VL2": VL, "VCM": vdd / 2, "X0": VL - VVG,
               "MOS_C0": coefficients[0], "MOS_C1": coefficients[1],
               "MOS_C2": coefficients[2], "MOS_C3": coefficients[3],
@@ -300,7 +351,8 @@ def main():
               "CP_J1": JUNCTION_F[1], "CP_J2": JUNCTION_F[2], "CP_J3": JUNCTION_F[3]}
     for name, capacitor in capacitors.items():
         if capacitor.kind == "mos":
-            params[f"N_{name}"] = capacitor.units + capacitor.coupling_f / mos_unit
+            params[f"N_{name}"] = capacitor.units
+            params[f"CL_{name}"] = capacitor.coupling_f
         else:
             params[f"C_{name}"] = capacitor.units * mim_unit + capacitor.coupling_f
     params.update(otas)
@@ -314,10 +366,14 @@ def main():
     # transistors
     run_deck("model", folder, "tone", tone_deck(header, netlist, mim_unit / mos_unit),
              timeout=3600)
+    run_deck("model", folder, "distortion", distortion_deck(header, netlist, mim_unit / mos_unit),
+             timeout=3600)
     try:
         tran_gain_db, _ = measure.gain_thd(read_wave(folder / "tone.txt"))
+        _, tran_thd_db = measure.gain_thd(read_wave(folder / "distortion.txt"))
     except LpfError as error:
         sys.exit(f"model: {error}")
+    slew_ratio = min(otas[f"OTA{index}_SR_FALL"] / otas[f"OTA{index}_SR_RISE"] for index in LOOPS)
 
     print(f"mos_unit_ff = {mos_unit * 1e15:.2f}")
     print(f"mim_unit_ff = {mim_unit * 1e15:.2f}")
@@ -327,7 +383,10 @@ def main():
         print(f"ota{index}_fu_mhz = {otas[f'OTA{index}_FU'] / 1e6:.3f}")
         print(f"ota{index}_slew_rise_v_us = {otas[f'OTA{index}_SR_RISE'] / 1e6:.3f}")
         print(f"ota{index}_slew_fall_v_us = {otas[f'OTA{index}_SR_FALL'] / 1e6:.3f}")
+    print(f"slew_ratio = {slew_ratio:.3f}")
     print(f"model_thd_db = {figures['thd_db']:.2f}")
+    print(f"tran_thd_db = {tran_thd_db:.2f}")
+    print(f"thd_error_db = {figures['thd_db'] - tran_thd_db:.2f}")
     print(f"tran_gain_db = {tran_gain_db:.4f}")
     print(f"gain_db = {figures['gain_db']:.4f}")
     print(f"ripple_db = {figures['ripple_db']:.4f}")

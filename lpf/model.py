@@ -61,6 +61,12 @@ PARAMETERS = {
     "N_C2":         240.0,
     "N_K21":        38.0,
     "N_K23":        30.0,
+    "CL_C1":        0.0,
+    "CL_D1":        0.0,
+    "CL_K12":       0.0,
+    "CL_C2":        0.0,
+    "CL_K21":       0.0,
+    "CL_K23":       0.0,
     "C_CIN":        74 * MIM_UNIT,
     "C_C3":         201 * MIM_UNIT,
     "C_D3":         29 * MIM_UNIT,
@@ -80,6 +86,8 @@ PARAMETERS = {
     "OTA1_FU":      1e12,
     "OTA1_SR_RISE": 1e12,
     "OTA1_SR_FALL": 1e12,
+    "OTA1_TAIL_RISE": 0.0,
+    "OTA1_TAIL_FALL": 0.0,
     "OTA2_GAIN":    1e9,
     "OTA2_OFFSET":  0.0,
     "OTA2_VMIN":    0.0,
@@ -88,6 +96,8 @@ PARAMETERS = {
     "OTA2_FU":      1e12,
     "OTA2_SR_RISE": 1e12,
     "OTA2_SR_FALL": 1e12,
+    "OTA2_TAIL_RISE": 0.0,
+    "OTA2_TAIL_FALL": 0.0,
     "OTA3_GAIN":    1e9,
     "OTA3_OFFSET":  0.0,
     "OTA3_VMIN":    0.0,
@@ -96,6 +106,8 @@ PARAMETERS = {
     "OTA3_FU":      1e12,
     "OTA3_SR_RISE": 1e12,
     "OTA3_SR_FALL": 1e12,
+    "OTA3_TAIL_RISE": 0.0,
+    "OTA3_TAIL_FALL": 0.0,
     "TG_GN":        1e12,
     "TG_VN":        0.0,
     "TG_GP":        1e12,
@@ -108,7 +120,8 @@ OTAS = (1, 2, 3)
 # keep their given values in every run.
 GROUPS = {
     "ota_gain":     [f"OTA{k}_{name}" for k in OTAS for name in ("GAIN", "OFFSET", "VMIN", "VMAX")],
-    "ota_settling": [f"OTA{k}_{name}" for k in OTAS for name in ("FU", "SR_RISE", "SR_FALL")]
+    "ota_settling": [f"OTA{k}_{name}" for k in OTAS
+                     for name in ("FU", "SR_RISE", "SR_FALL", "TAIL_RISE", "TAIL_FALL")]
                     + ["CP_J1", "CP_J2", "CP_J3"],
     "switches":     ["TG_GN", "TG_VN", "TG_GP", "TG_VP"],
     "mos_cv":       ["MOS_C1", "MOS_C2", "MOS_C3"],
