@@ -52,16 +52,11 @@ FALL_AT = PULSE_US * 1e-6 + 10e-9
 # used only for each loop's feedback factor in the settling.
 JUNCTION_F = {1: 22e-12, 2: 19e-12, 3: 1.4e-12}
 
-# The transistor tone records one period of 1 kHz after 0.3 ms from the
-# linear ladder's steady state: enough for the gain, which settles far
-# sooner than the THD that the tran bench reads.
-TONE_PREROLL = "0.3m"
-TONE_STOP    = "1.3m"
-
-# The distortion tone settles the transistors' residue before its record,
-# since the THD at 0.3 ms still reads several dB above the settled one.
-DISTORTION_PREROLL = "1.6m"
-DISTORTION_STOP    = "2.6m"
+# The transistor tone is held for 20 us with its integrating capacitors
+# bridged, as in the tran bench, then records one period of 1 kHz after
+# 0.6 ms of clocking. Its gain and THD are both compared with the model.
+TONE_HOLD    = 20e-6
+TONE_PREROLL = 0.6e-3
 
 
 def printed(text, name):
@@ -243,6 +238,7 @@ def ota_parameters(folder, static):
 
 
 def tone_deck(header, netlist, ratio):
+    hold = TONE_HOLD
     return f"""model bench, transistor 1 kHz tone
 .include {header}
 .include {netlist}
@@ -250,55 +246,37 @@ def tone_deck(header, netlist, ratio):
 .include {ROOT}/benches/fixture.spice
 .include {ROOT}/benches/steady.spice
 .option num_threads=1
-.param asig={AMPLITUDE} mimratio={ratio:.6f}
-vsig vsig 0 sin({{vdd/2}} {{asig}} 1k)
+.param asig={AMPLITUDE} mimratio={ratio:.6f} hold={hold:g}
+vsig vsig 0 sin({{vdd/2}} {{asig}} 1k {{hold}})
 rsig vsig vin 600
 xdut vdd 0 clk vin vout ibias vcm vvg vl1 vl2 lpf_top
-.ic v(xdut.v1)={{{VL} + asig*mimratio*start_v1_1k}} v(xdut.v2)={{{VL} + asig*mimratio*start_v2_1k}}
-.ic v(vout)={{vdd/2 + asig*start_vout_1k}}
-.ic v(xdut.j1)={VVG} v(xdut.j2)={VVG} v(xdut.j3)={VVG}
+vbr1 xdut.v1 br1     {{{VL - VVG:.2f} + asig*mimratio*start_v1_1k}}
+sbr1 br1     xdut.j1 bridged 0 bridge
+vbr2 xdut.v2 br2     {{{VL - VVG:.2f} + asig*mimratio*start_v2_1k}}
+sbr2 br2     xdut.j2 bridged 0 bridge
+vbr3 vout    br3     {{vdd/2 - {VVG} + asig*start_vout_1k}}
+sbr3 br3     xdut.j3 bridged 0 bridge
+vbridged bridged 0 pwl(0 1 {hold - 1e-6:g} 1 {hold - 1e-6 + 10e-9:g} 0)
+.model bridge sw vt=0.5 vh=0.1 ron=1k roff=1e12
 .control
-save v(vsig) v(vout) v(xdut.p1) v(vdd)
+save v(vsig) v(vout) v(xdut.p1) v(vdd) v(xdut.j1) v(xdut.j2) v(xdut.j3) v(vvg)
 set wr_singlescale
 set wr_vecnames
-tran 20n {TONE_STOP} {TONE_PREROLL}
+tran 20n {hold + TONE_PREROLL + 1e-3:g}
+meas tran j1_held find v(xdut.j1) at={hold - 1e-6:g}
+meas tran j2_held find v(xdut.j2) at={hold - 1e-6:g}
+meas tran j3_held find v(xdut.j3) at={hold - 1e-6:g}
+meas tran vg_held find v(vvg) at={hold - 1e-6:g}
+let worst = max(abs(j1_held - vg_held), max(abs(j2_held - vg_held), abs(j3_held - vg_held)))
+if worst > 0.02
+  echo start state failed, no record written
+  quit
+end
+let record = time ge {hold + TONE_PREROLL:g}
 let vout = v(vout)
 let p1 = v(xdut.p1)
 let vdd = v(vdd)
-wrdata tone.txt vsig vout p1 vdd
-.endc
-.end
-"""
-
-# ------------------------------------------------------------------
-# Transistor distortion at 1 kHz, 1.0 Vpp
-# ------------------------------------------------------------------
-
-
-def distortion_deck(header, netlist, ratio):
-    return f"""model bench, transistor 1 kHz distortion
-.include {header}
-.include {netlist}
-.include filter.spice
-.include {ROOT}/benches/fixture.spice
-.include {ROOT}/benches/steady.spice
-.option num_threads=1
-.param asig={AMPLITUDE} mimratio={ratio:.6f}
-vsig vsig 0 sin({{vdd/2}} {{asig}} 1k)
-rsig vsig vin 600
-xdut vdd 0 clk vin vout ibias vcm vvg vl1 vl2 lpf_top
-.ic v(xdut.v1)={{{VL} + asig*mimratio*start_v1_1k}} v(xdut.v2)={{{VL} + asig*mimratio*start_v2_1k}}
-.ic v(vout)={{vdd/2 + asig*start_vout_1k}}
-.ic v(xdut.j1)={VVG} v(xdut.j2)={VVG} v(xdut.j3)={VVG}
-.control
-save v(vsig) v(vout) v(xdut.p1) v(vdd)
-set wr_singlescale
-set wr_vecnames
-tran 20n {DISTORTION_STOP} {DISTORTION_PREROLL}
-let vout = v(vout)
-let p1 = v(xdut.p1)
-let vdd = v(vdd)
-wrdata distortion.txt vsig vout p1 vdd
+wrdata tone.txt vsig vout p1 vdd record
 .endc
 .end
 """
@@ -366,11 +344,8 @@ def main():
     # transistors
     run_deck("model", folder, "tone", tone_deck(header, netlist, mim_unit / mos_unit),
              timeout=3600)
-    run_deck("model", folder, "distortion", distortion_deck(header, netlist, mim_unit / mos_unit),
-             timeout=3600)
     try:
-        tran_gain_db, _ = measure.gain_thd(read_wave(folder / "tone.txt"))
-        _, tran_thd_db = measure.gain_thd(read_wave(folder / "distortion.txt"))
+        tran_gain_db, tran_thd_db = measure.gain_thd(read_wave(folder / "tone.txt"))
     except LpfError as error:
         sys.exit(f"model: {error}")
     slew_ratio = min(otas[f"OTA{index}_SR_FALL"] / otas[f"OTA{index}_SR_RISE"] for index in LOOPS)
