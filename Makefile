@@ -15,7 +15,7 @@ EXTRACTED := build/extract/lpf_int1.spice
 DRAWN     := $(wildcard layout/*.tcl layout/*.py) $(wildcard cells/*.spice)
 
 .PHONY: install test typical corners crossings twin steady floor layout netlist extract check \
-        records response linearity temperature budget datasheet
+        records response linearity temperature budget datasheet offset
 
 install:
 	$(PYTHON) -m pip install --quiet -e .
@@ -41,6 +41,16 @@ CROSSINGS := ss_cold_passives_low,ff_hot_low_supply,ss_hot_low_supply,tt_passive
 crossings: install $(EXTRACTED)
 	$(SIGNOFF) sim benches/crossings.toml ota stab clkgen startup tran \
 	    --corner $(CROSSINGS) --samples 0 -j 3 --out build/crossings
+
+# A 2 mV offset forced on OTA 1 of the extracted section must leave the tt
+# THD within 1 dB of the nominal run, because each run settles its own start
+# state. The forced copy runs outside signoff, whose extraction check would
+# refuse the added source.
+OFFSET := build/offset
+
+offset: install $(EXTRACTED)
+	$(SIGNOFF) sim signoff/lpf.toml tran --corner tt --samples 0 --out $(OFFSET)/nominal
+	$(PYTHON) benches/offset.py $(OFFSET)/nominal/spec/tran/tt $(OFFSET)/forced 2e-3
 
 twin:
 	$(PYTHON) cells/make_twin.py
