@@ -7,7 +7,8 @@
 NOMINAL_RUN is the tt folder of a tran run of signoff/lpf.toml. Its deck
 and cells are copied to OFFSET_RUN, a source of VOLTS is put in series with
 the INP gate of OTA 1 in the extracted lpf_int1, and the copy is run with
-the nominal run's ngspice settings.
+the nominal run's ngspice settings, once as the bench runs and once with
+1 ms more pre-roll. The two must read within 1 dB.
 """
 
 import os
@@ -15,6 +16,7 @@ import re
 import shutil
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 MARK       = "* forced offset of OTA 1"
@@ -69,6 +71,30 @@ def held_junction(folder):
     return float(found[0])
 
 
+def run(folder, init):
+    environment = dict(os.environ, SPICE_USERINIT_DIR=str(init))
+    with open(folder / "run.log", "w") as log:
+        result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, env=environment,
+                                stdout=log, stderr=subprocess.STDOUT)
+    if result.returncode != 0:
+        fail(f"ngspice exited with {result.returncode}, see {folder / 'run.log'}")
+    with open(folder / "post.log", "w") as log:
+        result = subprocess.run([sys.executable, "-m", "lpf.post", "tran", "--dir", str(folder)],
+                                stdout=log, stderr=subprocess.STDOUT)
+    if result.returncode != 0:
+        fail(f"lpf.post exited with {result.returncode}, see {folder / 'post.log'}")
+
+
+def lengthen(deck):
+    text = deck.read_text()
+    for old, new in (("tran 20n 1.62m\n", "tran 20n 2.62m\n"),
+                     ("let record = time ge 0.62m\n", "let record = time ge 1.62m\n")):
+        if text.count(old) != 1:
+            fail(f"{deck}: '{old.strip()}' found {text.count(old)} times, once expected")
+        text = text.replace(old, new)
+    deck.write_text(text)
+
+
 def main(argv):
     if len(argv) != 3:
         sys.exit(__doc__)
@@ -83,30 +109,29 @@ def main(argv):
     shutil.copytree(nominal, forced, ignore=shutil.ignore_patterns("*.txt", "*.log", "*.cmd"))
     force_offset(forced / "cells.spice", argv[2])
 
-    environment = dict(os.environ, SPICE_USERINIT_DIR=str(init))
-    with open(forced / "run.log", "w") as log:
-        result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=forced, env=environment,
-                                stdout=log, stderr=subprocess.STDOUT)
-    if result.returncode != 0:
-        fail(f"ngspice exited with {result.returncode}, see {forced / 'run.log'}")
-    with open(forced / "post.log", "w") as log:
-        result = subprocess.run([sys.executable, "-m", "lpf.post", "tran", "--dir", str(forced)],
-                                stdout=log, stderr=subprocess.STDOUT)
-    if result.returncode != 0:
-        fail(f"lpf.post exited with {result.returncode}, see {forced / 'post.log'}")
+    settled = forced.parent / (forced.name + "_settled")
+    if settled.exists():
+        shutil.rmtree(settled)
+    shutil.copytree(forced, settled)
+    lengthen(settled / "run.sp")
+    with ThreadPoolExecutor(2) as pool:
+        list(pool.map(run, (forced, settled), (init, init)))
 
-    # the forced offset must reach J1, and the THD must not see it
-    before, after = figures(nominal, "post.log"), figures(forced, "post.log")
+    # The offset must reach J1, and the record must read its own settled THD.
+    # The nominal run is printed beside them, since the offset moves the
+    # settled THD of the filter itself.
+    before, after, late = (figures(folder, "post.log") for folder in (nominal, forced, settled))
     shift = held_junction(forced) - held_junction(nominal)
-    change = after["thd_db"] - before["thd_db"]
+    change = after["thd_db"] - late["thd_db"]
     print(f"J1 held {1e3 * shift:.3f} mV above the nominal run, {1e3 * volts:.3f} mV forced")
-    print(f"nominal gain {before['gain_db']:.4f} dB, THD {before['thd_db']:.2f} dB")
-    print(f"forced  gain {after['gain_db']:.4f} dB, THD {after['thd_db']:.2f} dB")
-    print(f"THD change {change:+.2f} dB, limit {THD_TOL_DB:.1f} dB")
+    print(f"nominal         gain {before['gain_db']:.4f} dB, THD {before['thd_db']:.2f} dB")
+    print(f"forced          gain {after['gain_db']:.4f} dB, THD {after['thd_db']:.2f} dB")
+    print(f"forced, settled gain {late['gain_db']:.4f} dB, THD {late['thd_db']:.2f} dB")
+    print(f"THD against its settled value {change:+.2f} dB, limit {THD_TOL_DB:.1f} dB")
     if abs(shift - volts) > SHIFT_TOL * abs(volts):
         fail("the forced offset did not reach J1")
     if abs(change) > THD_TOL_DB:
-        fail("the forced offset moves the THD by more than the limit")
+        fail("the forced run's THD is more than the limit from its settled value")
 
 
 if __name__ == "__main__":

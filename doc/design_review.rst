@@ -65,11 +65,13 @@ it. A run named "not built" has no result yet and stands on the pending list
      - OTA 3, with a feedback factor of 0.55, does not settle to 0.05% in a
        phase at 0.6 MHz.
      - serious
-     - Loops 1 and 2 cross over at 0.42 MHz or more. OTA 3 does not reach
-       the 0.8 MHz aim: it crosses over at about 0.32 MHz in its integrating
-       phase (phase 2) at every corner (stab bench, fc_ota3_ph2_mhz). The
-       settling that the filter needs is judged by the tran rows, which hold
-       gain and THD at every corner with that crossover (finding W10).
+     - With the rebalanced OTA (finding W3), loops 1 and 2 cross over at
+       0.31 MHz to 0.45 MHz, and OTA 3 crosses over at about 0.23 MHz in its
+       integrating phase (phase 2) at every corner (stab bench,
+       fc_ota3_ph2_mhz), short of the 0.8 MHz aim. The settling that the
+       filter needs is judged by the tran rows, which hold gain and THD at
+       every corner with that crossover (finding W10), and it costs the twin
+       row (finding W3a).
      - The stab bench prints each loop's crossover (fc_*_mhz) and the model
        bench each OTA's unity-gain frequency under its integrating-phase
        load (ota*_fu_mhz); thd_1k at ss_cold and ff_hot.
@@ -523,3 +525,168 @@ signoff/pending (crossing-ota-gain). The lowest crossovers, 0.27 MHz to
 0.38 MHz at OTA 3 in phase 2, lie below the plan's 0.45 MHz aim, which is not
 a row; the tran runs at the same crossings show gain and THD held. The noise
 bench was not run at the crossings.
+
+6. Findings on the drawn section and the benches
+================================================
+
+These findings came from the review of the drawn input section, its
+netlists and a CI run's waveforms, with the plan review's B3 and B7. Unless a
+row says otherwise, figures come from ``signoff sim signoff/lpf.toml BENCH
+--samples 0`` on this revision with the extracted lpf_int1.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covering test or run
+   * - W3
+     - The OTA's falling slew was a sixth of its rising one (top sources 1 x IB
+       against a tail of 11 x IB), so falling steps on VOUT slewed late in the
+       phase and VOUT's distortion was second-harmonic at every corner.
+     - serious
+     - Tail 7.5 x IB and top sources 2.75 x IB, chosen with the slew at ss_cold
+       and the noise at ff_hot side by side (design failure notes, item 9). The
+       least falling-over-rising ratio is 0.590, 0.691 and 0.545 at tt, ss_cold
+       and ff_hot, and the tt THD moved from -89.3 dB to -94.7 dB. The lower
+       tail cost the twin row (W3a below).
+     - ota_slew_ratio row at every corner (model bench, run "model"); dr_inband
+       at ff_hot, 76.14 dB.
+   * - W3a
+     - After the rebalance the MOS filter reads 4.65 dB above its all-MIM twin
+       at tt (-99.29 against -103.93 dB, twin bench, run "twin"), against 3 dB,
+       because the loops now cross over at 0.31 MHz to 0.45 MHz and OTA 3 at
+       0.23 MHz in its integrating phase.
+     - serious
+     - Not fixed in this revision. Scratch copies read 0.63 dB with the first
+       plate-node wire estimates and 1.37 dB with 10 % more bias (design
+       failure notes, item 12). The thd_vs_mim row stands in signoff/pending.
+     - thd_vs_mim row at tt.
+   * - W4
+     - The class-AB replica stacks were unbalanced (0.71 against 1.02 uA), and
+       the output quiescent current was 11.5, 8.5 and 14.6 uA against the 12 uA
+       of its comment.
+     - serious
+     - Each stack carries 0.5 x IB from its own mirror, the class-AB and
+       replica devices share one current density, and every size comment states
+       its operating point. The output quiescent current reads +11.5 %, -7.1 %
+       and +24.9 % of 5 x IB (tt, ss_cold, ff_hot), from weak inversion in the
+       output devices (design failure notes, item 10). At ff, 85 C, 1.71 V the
+       least OTA gain fell to 66.06 dB (signoff/pending, crossing-ota-gain).
+     - ota bench prints iq1_ua to iq3_ua; ota_quiescent row (-20 % to +40 %) at
+       every corner.
+   * - W5
+     - The THD of a mismatch sample was not valid: the start state held the J
+       nodes at 0.2 V against each sample's own offsets, and sample 4 of a CI
+       run read -56.84 dB with VOUT drifting 1.7 mV over the record.
+     - serious
+     - The tran bench holds the clock and the tone for 20 us with each
+       integrating capacitor bridged through a switch, reads each J node's held
+       offset and shifts the bridges by the ladder's DC response to it (design
+       failure notes, item 11). Ten samples at tt then read -87.41 dB to -98.47
+       dB with VOUT trends of at most 2.8 uV over the record and every bin from
+       11 to 63 below -119 dB (run "mm2"). A 2 mV offset forced on OTA 1 of the
+       extraction reads -101.30 dB against -102.14 dB for the same run after 1
+       ms more pre-roll, 0.84 dB apart (``make offset``). The offset moves the
+       settled THD of the filter itself (-95.96 to -102.14 dB with 1.6 ms of
+       pre-roll), so the nominal figure is no reference for it.
+     - thd_1k_mismatch row (10 samples at tt); ``make offset`` outside CI.
+   * - W6
+     - The int1 bench held node 2 with an ideal source through 100 ohm in place
+       of OTA 2.
+     - serious
+     - The bench loads the drawn section with the real lpf_int2 and lpf_int3,
+       both phases held and each output held at its level through a 1e9 H
+       bridge. With the rebalanced OTA the least phase margin of OTA 1 reads
+       68.32, 80.93 and 64.00 degrees at tt, ss_cold and ff_hot.
+     - int1_pm row of signoff/lpf_int1.toml at every corner.
+   * - W7
+     - The strong-inversion margin was 25 mV at ss_cold and was checked on the
+       nominal sample only, where a reference 1 % low takes half of it.
+     - minor
+     - None needed. At ss_cold the least overdrive reads 0.3223 V to 0.3260 V
+       over ten mismatch samples (0.3248 V nominal) and 0.3108 V with VL1 and
+       VL2 1 % low, in scratch copies of the tran bench on this OTA that keep
+       the 4 kHz segment in every sample. Both hold 0.3 V. A sample with a low
+       reference together was not run; the two shifts add to about 0.308 V.
+     - Recorded run, once, outside CI; overdrive row at every corner.
+   * - W8
+     - The wire-load estimates of lpf_scn2 and lpf_scn3 (10 fF a plate node, 30
+       fF a junction) were far below what lpf_int1 extracts.
+     - minor
+     - The estimates follow the extraction per unit (3.9 fF a unit on a
+       junction, 25 fF a MOS unit on each plate node, 1 fF a MIM top plate).
+     - tran rows at every corner.
+   * - W9
+     - The start-up bench ramped the references with VDD, so a late reference
+       was not seen.
+     - minor
+     - None needed. With IBIAS, VCM, VVG, VL1 and VL2 held at 0 V for 100 us
+       after VDD and then ramped, the filter starts and settles in 0.874 ms
+       against 0.788 ms with the references on time (startup bench at tt,
+       scratch copy). While the references are absent the outputs sit near 0.8
+       V, V1 overshoots to 1.652 V and VOUT dips 9.6 mV below ground when they
+       arrive.
+     - Recorded run, once, outside CI.
+   * - W10
+     - Row R5 claimed crossovers of 0.45 MHz or more, and 0.8 MHz or more for
+       OTA 3, which the stab bench contradicts.
+     - minor
+     - R5 states the crossovers that the bench reads; with the rebalanced OTA
+       they are 0.31 MHz to 0.45 MHz for loops 1 and 2 and 0.23 MHz for OTA 3
+       in phase 2. The tran rows judge the settling.
+     - stab bench fc_*_mhz at every corner.
+   * - W11
+     - The model read -113.3 dB at 1 kHz at tt against -89.3 dB on the
+       transistors, so its linearity record described the transistors at no
+       amplitude.
+     - serious
+     - The mechanism at tt is the charge mirror's residue from the extracted
+       wiring beside C1's units, and at ss_cold the OTAs' unfinished settling
+       (design failure notes, item 13). The model carries both. Its THD comes
+       within 6 dB at tt only (+2.11, +7.50 and +9.22 dB at tt, ss_cold and
+       ff_hot, run "model"), after two recorded attempts, and the model_thd row
+       stands in signoff/pending. The linearity record was not rerun.
+     - model_thd row at every corner (model bench).
+   * - W12
+     - The waveform reader read a file cut inside its last number as a tenth of
+       that number, and stopped with a trace on a file that is not UTF-8.
+     - minor
+     - Both fail with a message naming the file and the line.
+     - tests/test_wave.py.
+   * - W13
+     - Tying the output cascode gates of lpf_bias to IBIAS cut the OTA currents
+       by a third and passed every row.
+     - serious
+     - The ota bench reads IB1 to IB3 and the bias_currents row holds each
+       within 10 % (2.57 %, 2.20 % and 3.01 % at tt, ss_cold and ff_hot). The
+       planted fault reads 34.50 % at tt.
+     - bias_currents row at every corner; fault
+       tests/faults/bias_cascode_gates.patch.
+   * - W14
+     - ``make typical`` on a fresh clone stopped after 6 s, because the
+       extraction that signoff/lpf.toml simulates was not built.
+     - serious
+     - Every target that runs signoff depends on the merged extraction.
+     - ``make typical`` on a fresh clone with an empty HOME, in the closing
+       note of this revision.
+   * - B3
+     - Dropping the .ic lines does not give a mismatch sample its own operating
+       point.
+     - serious
+     - As W5. The bridged operating point alone failed to converge in three of
+       ten samples, so the bench settles it in a held transient instead.
+     - As W5.
+   * - B7
+     - Meeting a slew ratio of 0.5 needs a tail of at most 8.4 x IB, which
+       costs noise at ff_hot.
+     - minor
+     - The split of W3 reads 76.14 dB at ff_hot, 0.14 dB above the row.
+       Restated for the fully differential filter, whose dynamic range is about
+       that of the single-ended one plus 3 dB plus 10 log 0.65 for the
+       capacitor part, this gives about 77.3 dB at ff_hot, with the OTA share
+       better than that.
+     - dr_inband at every corner (noise bench).

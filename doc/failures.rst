@@ -190,9 +190,9 @@ harmonics stood at nearly one level and a slow drift fitted most of the
 residue: a sample still settles from the start state, which holds the
 nominal levels, during its record. The same samples with 1.6 ms of pre-roll
 read -82.18 dB to -90.47 dB, in a scratch copy with that one change. No row
-reads THD in mismatch and the gain moves by at most 0.0005 dB, so CI keeps
-0.6 ms; the README says that the THD printed for a sample is not a settled
-THD (design review, T4 and R9).
+read THD in mismatch then and the gain moved by at most 0.0005 dB, so CI
+kept 0.6 ms (design review, T4 and R9). Note 11 gives the start state that
+replaced the nominal one.
 
 8. Block characterisation of the model bench
 ============================================
@@ -225,3 +225,203 @@ in the model bench runs ``signoff sim signoff/lpf.toml model --corner
 ss_cold,ff_hot --samples 0`` (run "model_corners", 38.6 % at ss_cold) and
 ``make temperature`` (26.8 % at -40 C), and passed after the change in run
 "model_ss" and in the CI run of d25e0c4 at every corner.
+
+9. Falling slew of the OTA
+==========================
+
+The OTA's top sources carried 1 x IB against a tail of 11 x IB, so a falling
+step at the output slewed at about IB over the 45 pF load (0.046 V/us for
+OTA 1 at tt, against 0.262 V/us rising). The tail is now 7.5 x IB and each top
+source 2.75 x IB. The split was chosen with the model bench's OTA loop decks
+(slew, schematic OTA) beside the noise bench at ff_hot, in scratch runs of
+this revision:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Tail / top (x IB)
+     - Least fall/rise, ss_cold
+     - Least fall/rise, tt
+     - Least fall/rise, ff_hot
+     - Dynamic range at ff_hot (dB)
+   * - 11 / 1
+     - 0.189
+     - 0.163
+     - not run
+     - 77.13
+   * - 8.5 / 2.25
+     - 0.551
+     - not run
+     - not run
+     - 76.35
+   * - 8 / 2.5
+     - 0.617
+     - 0.515
+     - 0.474
+     - 76.25
+   * - 7.5 / 2.75
+     - 0.692
+     - 0.590
+     - 0.545
+     - 76.14
+
+The first choice, 8 / 2.5, was taken on ss_cold alone and misses at ff_hot,
+where the folded stage passes about 73 % of the tail in a rising step against
+45 % at ss_cold. Only 7.5 / 2.75 holds 0.5 at every corner, and it leaves
+0.14 dB of the 76 dB dynamic-range row at ff_hot. The lower tail also lowers
+the loops' crossovers (note 13).
+
+Moving the output PMOS to L = 2 cost it headroom at the top of the output
+range. At ff, 85 C, 1.71 V the least OTA gain is now 66.06 dB at a 1.56 V
+output (ota bench of benches/crossings.toml), where the output PMOS has only
+25 mV above its weak-inversion saturation voltage (signoff/pending,
+crossing-ota-gain). Editing the mirror-map comment in layout/lpf_ota.tcl
+also broke the context of the planted pair-swap patch, which was rebuilt.
+
+10. Class-AB replicas
+=====================
+
+The NMOS replica stack carried 1.02 uA against 0.71 uA in the PMOS stack,
+because its sink had two units against three in the stack, and the output
+quiescent current read 11.5, 8.5 and 14.6 uA (tt, ss_cold, ff_hot) against
+the 12 uA of its comment. Each stack now carries 0.5 x IB from its own
+mirror (1.05 and 1.02 uA in OTA 1 at tt), and the class-AB and replica
+devices share one current density. The output quiescent current is 5 x IB
+by design and reads +11.5 %, -7.1 % and +24.9 % of it at tt, ss_cold and
+ff_hot (ota bench), because the output devices run in weak inversion, where
+their higher drain voltage lowers their threshold by about 4 mV against the
+diode replicas. Lengthening the output NMOS and its replica to L = 1 moved
+OTA 1 at ff_hot only from 12.64 to 12.53 uA in a scratch copy, so it was
+not kept, and the ota_quiescent row bounds the spread instead.
+
+11. Start state of a mismatch sample
+====================================
+
+The tran bench started every run from the nominal levels, with the J nodes
+at 0.2 V, so a mismatch sample spent its pre-roll settling from its own
+offsets (note 7). An operating point with the integrating capacitors
+bridged by a level source in series with 1e9 H was tried first. Newton
+missed it in three of ten samples at tt even with 1e10 ohm on every node,
+and ngspice then fell back silently to a transient operating point with J1
+near 0.37 V, which read -41.02 dB in one sample. Inductors of 1e9 H also
+stopped the first time step, and 1e7 H let the bridge current move VOUT by
+41 uV over the record (-87.27 dB against -89.63 dB).
+
+The bench now holds the clock low and the tone at mid-supply for 20 us and
+bridges each integrating capacitor through a switch, which opens 1 us
+before the first clock edge, so the start state settles in the transient.
+A 2 mV offset forced on OTA 1 of the extraction then still read -93.27 dB
+against -94.64 dB for the nominal run, 1.37 dB apart, while both read
+-102.14 and -95.96 dB after 1.6 ms of pre-roll. The offset moves the clocked
+ladder's DC levels, which the held state does not see (VOUT by 14.1 mV, V1
+by 3.2 mV and V2 by 2.8 mV), and the residue was still settling. The bench
+now reads each J node's held offset in a 19.5 us probe and shifts each
+bridge by the ladder's DC response to the three offsets, taken from three tt
+runs with 2 mV forced on each OTA in turn. The forced offset then reads
+-101.30 dB against -102.14 dB settled (``make offset``). It still reads
+6.59 dB below the nominal run, because the offset moves the filter's settled
+THD itself, so the test compares the record with its own settled value and
+not with the nominal figure that the review named. The ten samples with this
+start state are in the design review, finding W5.
+
+12. Twin against the all-MIM filter after the OTA rebalance
+===========================================================
+
+With the rebalanced OTA the schematic MOS filter reads -99.29 dB at 1 kHz
+and its all-MIM twin -103.93 dB, 4.65 dB apart against the 3 dB of the
+thd_vs_mim row (twin bench at tt, run "twin"). Before the rebalance the two
+read -93.21 and -94.47 dB. The lower tail cut the loops' crossovers to
+0.31 MHz to 0.45 MHz, and OTA 3's in its integrating phase to 0.23 MHz (stab
+bench, every corner), and the MOS filter, whose junctions also carry the
+units' channel capacitance, settles less well than the twin. In scratch
+copies of the same run, the plate-node wire loads of lpf_scn2 and lpf_scn3
+at their first estimates (10 fF a plate node, 30 fF a junction) read
+-101.00 against -101.63 dB (0.63 dB), and 10 % more bias current read
+-100.62 against -101.98 dB (1.37 dB). This is the first recorded attempt, a
+diagnosis only. The row stands in signoff/pending until the split, the
+Miller capacitance, the power and the ff_hot noise are traded again.
+
+13. Distortion mechanism of the model
+=====================================
+
+The model read -113.3 dB at 1 kHz at tt against -89.3 dB on the transistors.
+Suspects were removed one at a time in scratch copies of the model bench's
+transistor tone at tt (extracted lpf_int1, 1.6 ms of pre-roll):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - THD (dB)
+     - H2 (dB)
+     - H3 (dB)
+   * - Old OTA, as built
+     - -90.14
+     - -90.19
+     - -115.10
+   * - Old OTA, three OTAs replaced by a symmetric-slew macro
+     - -95.81
+     - -96.65
+     - -110.04
+   * - Old OTA, macro with the falling slew a sixth of the rising one
+     - -96.09
+     - -97.05
+     - -109.42
+   * - Old OTA, MOS units replaced by linear capacitors
+     - -92.72
+     - -95.03
+     - -101.03
+   * - Old OTA, ideal switches
+     - -88.01
+     - -88.56
+     - -98.66
+   * - New OTA, as built
+     - -95.95
+     - -96.24
+     - -108.56
+   * - New OTA, MOS units replaced by linear capacitors
+     - -100.87
+     - -107.17
+     - -106.56
+
+On the rebalanced OTA the second harmonic at tt is set by the charge
+mirror's residue. The extraction puts 0.905 pF of wiring beside C1's
+116 pF of units (0.78 %), 111 fF beside D1 and 78.5 fF beside K21, where the
+schematic K12 has none, so node 1's units no longer share one charge
+function; a 0.78 % linear share predicts about -95.6 dB at VOUT against
+-95.4 dB read. The model bench had added that wiring as more nonlinear
+units. The first attempt models it as a linear capacitance beside the
+units and read -3.93 dB from the transistors at tt, -16.49 dB at ss_cold and
+-7.23 dB at ff_hot, because at ss_cold the OTAs do not finish settling
+(OTA 1 leaves 7.6e-4 of a rising and 3.0e-3 of a falling step at the end of
+its phase, with a tail time constant of about 0.65 us). The second attempt
+settles each OTA's last part with its own tail time constant by step
+direction, read from the loaded pulse response, and reads +2.11, +7.50 and
++9.22 dB (run "model"). Its test pulse of about 164 mV includes slewing,
+which likely overstates the tail of the filter's smaller steps. The
+model_thd row stands in signoff/pending with these figures.
+
+14. Bias slip
+=============
+
+Tying the output cascode gates of lpf_bias to IBIAS cut the OTA currents by
+about a third and passed every row, because no row read a bias current. The
+ota bench now reads IB1 to IB3 through 0 V probes, and the bias_currents row
+holds each within 10 % of 2.0, 1.8 and 1.6 uA at every corner. The planted
+fault tests/faults/bias_cascode_gates.patch reads 34.50 % there at tt (ota
+bench on a patched copy).
+
+15. Main command on a fresh clone
+=================================
+
+``make typical`` in a new clone stopped after 6 s, because the simulation
+targets depended only on the install while signoff/lpf.toml needs the LVS
+netlist and the merged extraction of lpf_int1. Every target that runs
+signoff now depends on the extraction, which ``make netlist`` builds.
+
+16. Waveform reader and a cut file
+==================================
+
+A waveform file cut inside its last number was read with that number a tenth
+of its value, and a file that is not UTF-8 stopped the reader with a trace.
+Both now fail with a message that names the file and the line.

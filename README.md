@@ -106,18 +106,25 @@ and switch resistance. The model bench (benches/model.py) characterises the
 OTAs under their integrating-phase loads, the MOS and MIM units and the
 switch at the corner, reads every unit count and the extraction's
 plate-to-plate capacitance from its netlist, runs the model, and runs its own
-transistor 1 kHz tone for the gain. In run "ci" the model reads a 1 kHz gain
-of 0.0687 dB at tt against 0.0678 dB on the transistors, and a 1 kHz THD of
--113.3 dB against the transistors' -89.3 dB, so the model does not hold the
-transistor filter's distortion mechanism (design review, M4). The planted
-fault tests/faults/c3_count_swapped.patch types C3's count as 102 for 201 in
-lpf_scn3; the model then reads 14.843 dB of attenuation at 8 kHz and the
+transistor 1 kHz tone for the gain and the THD. The model carries the
+extraction's wiring beside the MOS units as a linear capacitance, which
+leaves the charge mirror's residue that sets the transistors' second
+harmonic at tt, and settles each OTA's last part with its own tail time
+constant by step direction. In run "model" of this revision its 1 kHz THD
+reads -93.05 dB at tt against -95.16 dB on the transistors, and +7.50 dB and
++9.22 dB from them at ss_cold and ff_hot, so the model_thd row stands in
+signoff/pending (design review, W11). The planted fault
+tests/faults/c3_count_swapped.patch types C3's count as 102 for 201 in
+lpf_scn3; the model then reads about 14.8 dB of attenuation at 8 kHz and the
 atten_8k row fails.
 
 The long records are make targets outside CI, written to doc/records/ from a
 model bench run at tt (`make records`, run "records" in build/records), and
 every figure in this paragraph is the model's unless it says transistors
-(extracted lpf_int1). The response reads 0.1954 dB at
+(extracted lpf_int1). They come from the model of the earlier revision,
+before the OTA rebalance and the distortion terms above, and were not rerun;
+the response still holds, and the THD figures describe that earlier model
+only. The response reads 0.1954 dB at
 10 Hz, -19.59 dB at 8 kHz and -63.37 dB at 63 kHz. The THD at 1 kHz is
 -113.75 dB at 1.0 Vpp and -84.77 dB at 1.8 Vpp, and the model clips at
 1.9 Vpp (-32.96 dB), where its OTA limits are the rails. Over -40 C to 85 C
@@ -135,35 +142,38 @@ bench estimates the dynamic range from the schematic OTAs and the schematic
 unit counts; it does not read the extraction. Both halves of the twin run
 are schematic (cells/lpf_top_mos.spice and cells/lpf_top_mim.spice, written
 by cells/make_twin.py), because the twin row compares schematic transistors;
-in that run the MOS filter reads -93.21 dB and its all-MIM twin -94.47 dB. The
+in run "twin" of this revision the MOS filter reads -99.29 dB and its
+all-MIM twin -103.93 dB, 4.65 dB apart against the 3 dB row, which stands in
+signoff/pending since the OTA rebalance (design review, W3a). The
 82 dB stretch row of dynamic range is missed at every corner and stands in
 signoff/pending.
 
-In ten mismatch samples at ss_cold (run "offset_ss_cold",
-`signoff sim signoff/lpf.toml tran --corner ss_cold --samples 10`) the gain
-reads 0.0352 dB to 0.0402 dB. The OTA's random offset is 0.71 mV (one sigma
-of ten mismatch samples at tt, ota bench, run "final_ota_mc"). The THD
-figure that the tran bench prints for a mismatch sample is not a settled
-THD: a sample still settles from the start state, which holds the nominal
-levels, during its one-period record, and no row reads it (design review,
-finding T4). With 1.6 ms of pre-roll, in a scratch copy outside CI, the same
-ten samples read a settled THD of -82.18 dB to -90.47 dB, and the
-worst-offset sample -86.03 dB (design review, finding R9). The THD floor of the transient settings, on
-a linear ladder with ideal parts, is -117.8 dB (`make floor`).
+Each tran run settles its own start state: the clock and the tone are held
+for 20 us while each integrating capacitor is bridged to its start level
+through a switch, each J node's held offset is read, and the bridges are
+shifted by the ladder's DC response to the three offsets before the run
+proper. In ten mismatch samples at tt (run "mm2", `signoff sim
+signoff/lpf.toml tran --corner tt --samples 10`) the THD reads -87.41 dB to
+-98.47 dB and the gain 0.0656 dB to 0.0698 dB, with no VOUT trend above
+2.8 uV over a record. The OTA's random offset is 0.71 mV (one sigma of ten
+mismatch samples at tt, ota bench, run "final_ota_mc" of the earlier OTA).
+The THD floor of the transient settings, on a linear ladder with ideal
+parts, is -117.8 dB (`make floor`).
 
 The extracted section reads 0.2 dB more gain than the schematic (-0.131 dB
 at tt on the schematic), mostly from the 2.7 % that Magic adds to CIN, and a
 THD 2 to 9 dB above the schematic's, whose cause is not found (design review,
 finding T5; design failure notes, item 6).
 
-The tran and twin benches start each tone from the linear ladder's steady
-state (benches/steady.spice, written by `make steady` from the unit counts),
-with nodes 1 and 2 scaled by the MIM-to-MOS unit ratio that the bench
-measures at its corner. After 0.6 ms of pre-roll the bench records one period
-of the 1 kHz tone (128 samples), then one period of a 4 kHz tone after 0.3 ms
-for the overdrive. One tran run at tt with the extracted section takes 308 s
-of CPU, and so does `make typical`, which is that one run
-(`/usr/bin/time make typical`: 308 s user, 5 min 11 s wall).
+The tran, twin and model tone decks start each tone from the linear ladder's
+steady state (benches/steady.spice, written by `make steady` from the unit
+counts), with nodes 1 and 2 scaled by the MIM-to-MOS unit ratio that the
+bench measures at its corner. After the 20 us hold and 0.6 ms of clocking
+the bench records one period of the 1 kHz tone (128 samples), then, in a
+nominal run only, one period of a 4 kHz tone after 0.3 ms for the overdrive.
+A mismatch sample skips the 4 kHz run, which no sampled row reads.
+`make offset` forces 2 mV on OTA 1 of the extraction and compares the
+bench's record with the same run after 1 ms more pre-roll.
 
 The sampled VOUT spectrum of the tt run is drawn below (doc/spectrum_1k_tt.png,
 generated by `python3 -m lpf.plots` from run "final"'s tran1k.txt at tt).
@@ -177,13 +187,13 @@ generators: the C1 and D1 units in one common-centroid array and the K21
 units in their own, each ringed by dummies; CIN's MIM units in a matched
 array; OTA 1 in rows with its input pair interdigitated and its mirrors
 matched, each row in its own guard ring; the 440 Miller MIM units above the
-MOS arrays. It measures 300.4 um by 433.9 um (130,370 um2), of which the OTA
-rows take about 42,200 um2. `signoff run signoff/lpf_int1.toml` judges its
+MOS arrays. It measures 131,970 um2 (signoff run of signoff/lpf_int1.toml
+on this revision). `signoff run signoff/lpf_int1.toml` judges its
 DRC, its LVS against the netlist that layout/lvs_netlist.py writes from the
 simulated cells, the extraction, the int1 bench (the section alone with both
-phases held, least phase margin 64.02 degrees at tt, 70.60 at ss_cold and
-63.07 at ff_hot in `signoff sim signoff/lpf_int1.toml int1 --corner
-tt,ss_cold,ff_hot --samples 0`, run "final_int1") and a planted layout fault (an input-pair unit swapped, caught by
+phases held, with the real lpf_int2 and lpf_int3 as its neighbours, least phase margin
+68.32 degrees at tt, 80.93 at ss_cold and 64.00 at ff_hot in
+`signoff run signoff/lpf_int1.toml` on this revision) and a planted layout fault (an input-pair unit swapped, caught by
 LVS). The picture below (doc/layout_lpf_int1.png) is written by
 layout/plot_layout.py in `make layout`.
 
