@@ -61,37 +61,42 @@ sections, the clock generator and the bias stay schematic. The last column
 says which netlist each figure ran on: "extracted" for the filter with the
 drawn lpf_int1, "schematic" for a bench of schematic cells alone.
 
-The figures of the three corners come from the run
-`signoff sim signoff/lpf.toml tran stab startup clkgen ota noise --corner
-tt,ss_cold,ff_hot --samples 0 -j 4 --out build/final` of 2026-12-24 on this
-revision (run "final"); the twin row from
-`signoff sim signoff/lpf.toml twin --corner tt --samples 0` (run
-"final_twin"). The limits are the specification's; the last four rows are
-the project's own. Rows that are not met, and parts not built, are listed in
-signoff/pending.
+The figures come from the CI run of commit d950b90 (`bash .ci/run` on a
+clean clone with an empty HOME, run "ci", `signoff run signoff/lpf.toml`,
+whose table is build/signoff/lpf/spec/table.md). The limits are the
+specification's; the rows below the double line are the project's own. Rows
+that are not met, and parts not built, are listed in signoff/pending, which
+holds thd_vs_mim and model_thd in this revision.
 
 | Figure                        | Limit          | tt       | ss_cold  | ff_hot   | Bench   | Netlist    |
 |-------------------------------|----------------|----------|----------|----------|---------|------------|
-| Gain at 1 kHz (dB)            | -0.4 to +0.2   | 0.0678   | 0.0383   | 0.1013   | tran    | extracted  |
-| THD at 1 kHz, 1.0 Vpp (dB)    | at most -60    | -89.32   | -87.05   | -84.86   | tran    | extracted  |
-| Lowest gate overdrive (V)     | at least 0.3   | 0.4290   | 0.3248   | 0.5232   | tran    | extracted  |
-| Power (uW)                    | at most 250    | 231.5    | 202.3    | 263.3    | tran    | extracted  |
-| THD above all-MIM twin (dB)   | at most 3      | 1.26     |          |          | twin    | schematic  |
-| Dynamic range (dB), estimate  | at least 76    | 79.25    | 81.57    | 77.13    | noise   | schematic  |
-| Least phase margin (deg)      | at least 55    | 64.9     | 71.2     | 63.9     | stab    | extracted  |
-| Start-up settling (ms)        | at most 2      | 0.79     | 0.79     | 0.80     | startup | extracted  |
+| Gain at 1 kHz (dB)            | -0.4 to +0.2   | 0.0671   | 0.0378   | 0.1028   | tran    | extracted  |
+| Gain in mismatch, 10 samples (dB) | -0.4 to +0.2 | 0.0656 to 0.0698 |  |     | tran    | extracted  |
+| THD at 1 kHz, 1.0 Vpp (dB)    | at most -60    | -94.71   | -85.03   | -93.90   | tran    | extracted  |
+| Lowest gate overdrive (V)     | at least 0.3   | 0.4290   | 0.3248   | 0.5233   | tran    | extracted  |
+| Power (uW)                    | at most 250    | 232.3    |          |          | tran    | extracted  |
+| THD above all-MIM twin (dB)   | at most 3      | 4.65, not met |     |          | twin    | schematic  |
+| Dynamic range (dB), estimate  | at least 76    | 78.45    | 80.81    | 76.14    | noise   | schematic  |
+| Least phase margin (deg)      | at least 55    | 68.3     | 80.6     | 64.0     | stab    | extracted  |
+| Start-up settling (ms)        | at most 2      | 0.79     | 0.78     | 0.80     | startup | extracted  |
 | Clock non-overlap (ns)        | at least 10    | 26.98    | 32.03    | 23.28    | clkgen  | schematic  |
-| Least gain margin (dB)        | at least 10    | 18.9     | 25.0     | 18.3     | stab    | extracted  |
-| OTA level in the stab bench (mV) | at most 20  | 0.039    | 0.042    | 0.089    | stab    | extracted  |
-| Least OTA gain (dB)           | at least 70    | 91.2     | 87.0     | 79.3     | ota     | schematic  |
-| OTA systematic offset (mV)    | within 1       | -0.039   | -0.042   | -0.088   | ota     | schematic  |
-| Ripple, 300 Hz to 3.0 kHz (dB) | at most 0.3   | 0.2273   | 0.2273   | 0.2266   | model   | model      |
-| Attenuation at 8 kHz (dB)     | at least 18    | 19.658   | 19.658   | 19.658   | model   | model      |
-| Model minus transistors, 1 kHz (dB) | within 0.1 | 0.0010 | 0.0001   | 0.0020   | model   | model, extracted |
+| Ripple, 300 Hz to 3.0 kHz (dB) | at most 0.3   | 0.2277   | 0.2311   | 0.2280   | model   | model      |
+| Attenuation at 8 kHz (dB)     | at least 18    | 19.668   | 19.708   | 19.668   | model   | model      |
+| Model minus transistors, 1 kHz gain (dB) | within 0.1 | 0.0010 | -0.0007 | 0.0014 | model | model, extracted |
+| ============================= | ============== | ======== | ======== | ======== | ======= | ========== |
+| Least gain margin (dB)        | at least 10    | 20.0     | 25.2     | 16.3     | stab    | extracted  |
+| OTA level in the stab bench (mV) | at most 20  | 0.027    | 0.035    | 0.036    | stab    | extracted  |
+| Least OTA gain (dB)           | at least 70    | 85.4     | 79.5     | 82.0     | ota     | schematic  |
+| OTA systematic offset (mV)    | within 1       | -0.027   | -0.035   | 0.038    | ota     | schematic  |
+| OTA 1 random offset, sigma of 10 samples (mV) | at most 1.5 | 0.62 |  |      | ota     | schematic  |
+| Bias current error, worst of three (%) | at most 10 | 2.57 | 2.20     | 3.01     | ota     | schematic  |
+| Output quiescent current against 5 x IB (%) | -20 to +40 | +11.5 | -7.1 | +24.9 | ota   | schematic  |
+| THD in mismatch, 10 samples (dB) | at most -60 | -98.47 to -87.41 |   |          | tran    | extracted  |
+| Least falling-over-rising slew ratio | at least 0.5 | 0.590 | 0.691   | 0.545    | model   | schematic OTA |
+| Model minus transistors, 1 kHz THD (dB) | within 6 | +2.11 | +7.50, not met | +9.22, not met | model | model, extracted |
 
-The last three rows come from the CI run of commit d25e0c4 (`bash .ci/run`
-on a clean clone, run "ci"), whose budget and datasheet are in
-doc/datasheet.rst (`make budget`, `make datasheet`).
+The budget and datasheet in doc/datasheet.rst come from the same run
+(`make budget`, `make datasheet`).
 
 ### Behavioural model
 
@@ -171,12 +176,22 @@ counts), with nodes 1 and 2 scaled by the MIM-to-MOS unit ratio that the
 bench measures at its corner. After the 20 us hold and 0.6 ms of clocking
 the bench records one period of the 1 kHz tone (128 samples), then, in a
 nominal run only, one period of a 4 kHz tone after 0.3 ms for the overdrive.
-A mismatch sample skips the 4 kHz run, which no sampled row reads.
+A mismatch sample skips the 4 kHz run, which no sampled row reads. The
+operating point at the start of each run converges only through ngspice's
+transient fallback, which signoff notes for the tran and twin benches; the
+held 20 us settles the start state regardless, and each run stops without a
+record if a J node is more than 20 mV from VVG before the clock starts.
 `make offset` forces 2 mV on OTA 1 of the extraction and compares the
-bench's record with the same run after 1 ms more pre-roll.
+bench's record with the same run after 1 ms more pre-roll (-101.30 against
+-102.14 dB on this revision). `make typical` on a fresh clone with an empty
+HOME builds the layout and the extraction, then runs the tt tran: 3 min 49 s
+of wall time and 231 s of CPU (`/usr/bin/time make typical`). CI on a clean
+clone (run "ci") took 18 min 1 s on 8 cores and 88.4 CPU-minutes, above the
+aim of 15 minutes and 70 CPU-minutes, because the time step and run length
+of the long decks have not been chosen by a study yet.
 
 The sampled VOUT spectrum of the tt run is drawn below (doc/spectrum_1k_tt.png,
-generated by `python3 -m lpf.plots` from run "final"'s tran1k.txt at tt).
+generated by `python3 -m lpf.plots` from run "ci"'s tran1k.txt at tt).
 
 ![VOUT spectrum at tt](doc/spectrum_1k_tt.png)
 
