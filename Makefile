@@ -42,10 +42,10 @@ crossings: install $(EXTRACTED)
 	$(SIGNOFF) sim benches/crossings.toml ota stab clkgen startup tran \
 	    --corner $(CROSSINGS) --samples 0 -j 3 --out build/crossings
 
-# A 2 mV offset forced on OTA 1 of the extracted section must leave the tt
-# THD within 1 dB of the nominal run, because each run settles its own start
-# state. The forced copy runs outside signoff, whose extraction check would
-# refuse the added source.
+# A 2 mV offset forced on OTA 1 of the extracted section must read, at tt,
+# within 1 dB of the THD that the same run reads after 1 ms more pre-roll.
+# The forced copy runs outside signoff, whose extraction check would refuse
+# the added source.
 OFFSET := build/offset
 
 offset: install $(EXTRACTED)

@@ -317,7 +317,10 @@ ladder's DC levels, which the held state does not see (VOUT by 14.1 mV, V1
 by 3.2 mV and V2 by 2.8 mV), and the residue was still settling. The bench
 now reads each J node's held offset in a 19.5 us probe and shifts each
 bridge by the ladder's DC response to the three offsets, taken from three tt
-runs with 2 mV forced on each OTA in turn. The forced offset then reads
+runs with 2 mV forced on each OTA in turn (scratch copies of run "tt" of
+the tran bench). The coefficients hold at tt, the only corner that runs
+mismatch samples, and belong in the generated benches/steady.spice once
+lpf/steady.py derives them from the ladder. The forced offset then reads
 -101.30 dB against -102.14 dB settled (``make offset``). It still reads
 6.59 dB below the nominal run, because the offset moves the filter's settled
 THD itself, so the test compares the record with its own settled value and
@@ -390,7 +393,10 @@ mirror's residue. The extraction puts 0.905 pF of wiring beside C1's
 schematic K12 has none, so node 1's units no longer share one charge
 function; a 0.78 % linear share predicts about -95.6 dB at VOUT against
 -95.4 dB read. The model bench had added that wiring as more nonlinear
-units. The first attempt models it as a linear capacitance beside the
+units, and compared the model with its own transistor tone after 0.3 ms of
+pre-roll, which read -83.0 dB at tt against -90.14 dB settled on the old
+OTA. The tone now settles its own start state, as the tran bench does, and
+records after 0.6 ms. The first attempt models it as a linear capacitance beside the
 units and read -3.93 dB from the transistors at tt, -16.49 dB at ss_cold and
 -7.23 dB at ff_hot, because at ss_cold the OTAs do not finish settling
 (OTA 1 leaves 7.6e-4 of a rising and 3.0e-3 of a falling step at the end of

@@ -115,21 +115,23 @@ transistor 1 kHz tone for the gain and the THD. The model carries the
 extraction's wiring beside the MOS units as a linear capacitance, which
 leaves the charge mirror's residue that sets the transistors' second
 harmonic at tt, and settles each OTA's last part with its own tail time
-constant by step direction. In run "model" of this revision its 1 kHz THD
-reads -93.05 dB at tt against -95.16 dB on the transistors, and +7.50 dB and
-+9.22 dB from them at ss_cold and ff_hot, so the model_thd row stands in
+constant by step direction. In run "model" of this revision (`signoff sim
+signoff/lpf.toml model --corner tt,ss_cold,ff_hot --samples 0`) its 1 kHz
+THD reads -93.05 dB at tt against -95.16 dB on the transistors (extracted
+lpf_int1), and +7.50 dB and +9.22 dB from them at ss_cold and ff_hot, so the model_thd row stands in
 signoff/pending (design review, W11). The planted fault
 tests/faults/c3_count_swapped.patch types C3's count as 102 for 201 in
-lpf_scn3; the model then reads about 14.8 dB of attenuation at 8 kHz and the
-atten_8k row fails.
+lpf_scn3; the model then read 14.843 dB of attenuation at 8 kHz in the CI
+run of d25e0c4, and the atten_8k row caught the fault again in run "ci".
 
 The long records are make targets outside CI, written to doc/records/ from a
 model bench run at tt (`make records`, run "records" in build/records), and
 every figure in this paragraph is the model's unless it says transistors
 (extracted lpf_int1). They come from the model of the earlier revision,
-before the OTA rebalance and the distortion terms above, and were not rerun;
-the response still holds, and the THD figures describe that earlier model
-only. The response reads 0.1954 dB at
+before the OTA rebalance and the distortion terms above, and were not
+rerun. The model's 1 kHz gain still comes within 0.0015 dB of the
+transistors' at every corner (run "ci"), and the THD figures describe that
+earlier model only. The response reads 0.1954 dB at
 10 Hz, -19.59 dB at 8 kHz and -63.37 dB at 63 kHz. The THD at 1 kHz is
 -113.75 dB at 1.0 Vpp and -84.77 dB at 1.8 Vpp, and the model clips at
 1.9 Vpp (-32.96 dB), where its OTA limits are the rails. Over -40 C to 85 C
@@ -157,8 +159,9 @@ Each tran run settles its own start state: the clock and the tone are held
 for 20 us while each integrating capacitor is bridged to its start level
 through a switch, each J node's held offset is read, and the bridges are
 shifted by the ladder's DC response to the three offsets before the run
-proper. In ten mismatch samples at tt (run "mm2", `signoff sim
-signoff/lpf.toml tran --corner tt --samples 10`) the THD reads -87.41 dB to
+proper. In ten mismatch samples at tt with the extracted lpf_int1 (run
+"mm2", `signoff sim signoff/lpf.toml tran --corner tt --samples 10`) the THD
+reads -87.41 dB to
 -98.47 dB and the gain 0.0656 dB to 0.0698 dB, with no VOUT trend above
 2.8 uV over a record. The OTA's random offset is 0.71 mV (one sigma of ten
 mismatch samples at tt, ota bench, run "final_ota_mc" of the earlier OTA).
@@ -183,7 +186,7 @@ held 20 us settles the start state regardless, and each run stops without a
 record if a J node is more than 20 mV from VVG before the clock starts.
 `make offset` forces 2 mV on OTA 1 of the extraction and compares the
 bench's record with the same run after 1 ms more pre-roll (-101.30 against
--102.14 dB on this revision). `make typical` on a fresh clone with an empty
+-102.14 dB in run "offset" of this revision, extracted lpf_int1). `make typical` on a fresh clone with an empty
 HOME builds the layout and the extraction, then runs the tt tran: 3 min 49 s
 of wall time and 231 s of CPU (`/usr/bin/time make typical`). CI on a clean
 clone (run "ci") took 18 min 1 s on 8 cores and 88.4 CPU-minutes, above the
