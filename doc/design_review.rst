@@ -690,3 +690,10 @@ row says otherwise, figures come from ``signoff sim signoff/lpf.toml BENCH
        capacitor part, this gives about 77.3 dB at ff_hot, with the OTA share
        better than that.
      - dr_inband at every corner (noise bench).
+   * - W21
+     - THD figures read at ngspice's default tolerance (reltol 1e-3), which
+       does not resolve the distortion, were given as the filter's.
+     - minor
+     - Each is marked not converged, and the datasheet reads the tolerance
+       from the deck that ran.
+     - tests/test_datasheet.py.

@@ -10,7 +10,9 @@ Each note gives the failure as it was seen, its cause and the fix. Figures
 name the run that showed them. Notes 3 to 5 are schematic figures from
 `signoff sim signoff/lpf.toml BENCH --corner CORNER` (bench and corner named
 in the text) of 2026-12-23 and 2026-12-24, except where a scratch deck outside
-the project is named.
+the project is named. The project's decks set no solver tolerance, so every
+THD that they gave in these notes was read at ngspice's default (reltol 1e-3),
+which does not resolve the filter's distortion, and is not converged.
 
 1. Switch dead band
 ===================

@@ -21,6 +21,7 @@ import numpy as np               # noqa: E402
 
 from lpf import LpfError                                  # noqa: E402
 from lpf.noise import BAND_HZ, CLOCK_HZ, INSTANCES, SIGNAL_RMS_V, read_devices  # noqa: E402
+from lpf.solver import DEFAULT_RELTOL, deck_reltol, solver_note, tolerance_text  # noqa: E402
 
 # ------------------------------------------------------------------
 # Constants
@@ -32,6 +33,11 @@ EXTRACTED_MARK  = "* lpf_int1, extracted by the project"
 VALUES_HEADER   = ["row", "where", "value", "unit", "netlist"]
 MODEL_BENCH     = "model"
 STABILITY       = ("stab", "startup", "int1")
+
+THD_DECKS       = {"tran": "run.sp", "twin": "run.sp", "model": "tone.sp"}
+UNCONVERGED     = "The THD figures marked reltol 1e-3 were read at ngspice's default " \
+                  "tolerance, which does not resolve the filter's distortion, so they are not " \
+                  "converged and are not the circuit's THD."
 
 RIPPLE_BAND_HZ  = (300.0, 3000.0)
 REFERENCE_HZ    = 1e3
@@ -118,6 +124,7 @@ class Row:
     config: str
     name: str
     bench: str
+    figure: str
     unit: str
     about: str
     low: float | None
@@ -164,7 +171,8 @@ def load_config(path, root):
             if corner not in corners:
                 raise LpfError(f"{path}: row {spec['name']} names unknown corner {corner}")
         rows[spec["name"]] = Row(
-            config=path.stem, name=spec["name"], bench=bench, unit=spec["unit"],
+            config=path.stem, name=spec["name"], bench=bench, figure=spec["figure"],
+            unit=spec["unit"],
             about=spec.get("about", spec["name"]), low=spec.get("min"), high=spec.get("max"),
             corners=tuple(spec.get("corners", corners)), samples=int(spec.get("samples", 0)),
             statistic=spec.get("statistic", ""), stretch=bool(spec.get("stretch", False)))
@@ -207,6 +215,7 @@ class Value:
     unit: str
     run: Path
     tag: str
+    reltol: float | None = None
 
 
 def parse_where(where):
@@ -242,6 +251,22 @@ def run_tag(run, row, folders):
     return tags.pop()
 
 
+def is_thd(row):
+    return "thd" in row.figure.split(".", 1)[1]
+
+
+def run_reltol(run, row, folders):
+    if not is_thd(row):
+        return None
+    if row.bench not in THD_DECKS:
+        raise LpfError(f"row {row.name}: no deck of bench {row.bench} is known to hold its THD")
+    tolerances = {deck_reltol(Path(run) / "spec" / row.bench / folder, THD_DECKS[row.bench])
+                  for folder in folders}
+    if len(tolerances) != 1:
+        raise LpfError(f"{run}: row {row.name} mixes solver tolerances {sorted(tolerances)}")
+    return tolerances.pop()
+
+
 def read_values(run, config):
     run = Path(run)
     path = run / "spec" / "values.csv"
@@ -275,7 +300,7 @@ def read_values(run, config):
         if corner not in config.corners:
             raise LpfError(f"{path}:{number}: unknown corner {corner}")
         values.append(Value(name, where, corner, kind, value, unit, run,
-                            run_tag(run, row, folders)))
+                            run_tag(run, row, folders), run_reltol(run, row, folders)))
     if not values:
         raise LpfError(f"{path}: no values")
     return values
@@ -322,8 +347,15 @@ def missed(row, value):
             (row.high is not None and value > row.high))
 
 
-def value_text(row, value):
-    return number(value) + (" (missed)" if missed(row, value) else "")
+def value_text(row, value, reltol=None):
+    notes = [note for note in ("missed" if missed(row, value) else None, solver_note(reltol))
+             if note]
+    return number(value) + (f" ({', '.join(notes)})" if notes else "")
+
+
+def unconverged(values):
+    return any(value.reltol is not None and value.reltol >= DEFAULT_RELTOL
+               for value in values)
 
 
 def pending_key(row):
@@ -354,7 +386,7 @@ def nominal_rows(config, values, pending, include):
                 cells.append("pending")
                 continue
             found.append(value)
-            cells.append(value_text(row, value.value))
+            cells.append(value_text(row, value.value, value.reltol))
         tags = sorted({value.tag for value in found})
         if not tags:
             tags = ["model" if row.bench == MODEL_BENCH else ""]
@@ -389,12 +421,18 @@ def mismatch_rows(config, values, pending):
                 continue
             group = groups[corner]
             numbers = [value.value for value in group]
+            tolerances = {value.reltol for value in group}
+            if len(tolerances) != 1:
+                raise LpfError(f"row {row.name} mixes solver tolerances at {corner}")
+            note = solver_note(tolerances.pop())
             if group[0].kind == "sample":
                 count = str(len(group))
                 reading = f"{value_text(row, min(numbers))} to {value_text(row, max(numbers))}"
             else:
                 count = str(row.samples)
                 reading = f"{value_text(row, numbers[0])} ({group[0].kind})"
+            if note:
+                reading += f" ({note})"
             table.append([row.name, row.about[0].upper() + row.about[1:], limit_text(row),
                           corner, count, reading, row.unit, row.bench,
                           ", ".join(sorted({value.tag for value in group})),
@@ -817,6 +855,7 @@ def generate(sources, noise_source=budget_noise):
     tran_record = bench_folder(tran_value, "tran", typical) / "tran1k.txt"
     if not tran_record.is_file():
         raise LpfError(f"{tran_record}: no 1 kHz record behind the spectrum")
+    tran_reltol = deck_reltol(tran_record.parent, THD_DECKS["tran"])
     for picture in ("spectrum_1k_tt.png", "layout_lpf_int1.png"):
         if not (Path(sources.out) / picture).is_file():
             raise LpfError(f"{Path(sources.out) / picture} is missing")
@@ -854,8 +893,10 @@ def generate(sources, noise_source=budget_noise):
         "electrical": electrical, "mismatch": mismatch, "stability": stability,
         "records": records, "response": response, "limits": limits,
         "density": density, "noise_folder": noise_folder, "mos_unit_ff": mos_unit_ff,
-        "dr_value": dr_value,
-        "tran_record": tran_record, "tran_value": tran_value,
+        "dr_value": dr_value, "unconverged": unconverged(lpf_values.values()),
+        "model_unconverged": unconverged(value for value in lpf_values.values()
+                                         if value.row == "model_thd"),
+        "tran_record": tran_record, "tran_value": tran_value, "tran_reltol": tran_reltol,
         "twin_log": twin_log, "twin_value": twin_value, "thd_mos": thd_mos, "thd_mim": thd_mim,
         "width": width, "height": height, "area": area, "layout_rows": layout_rows,
         "mos_count": mos_count, "mos_gate_um2": mos_gate_um2,
@@ -926,6 +967,12 @@ def render(data):
         "those transistors run with the extracted lpf_int1 in the tran bench. The dynamic range "
         "is an estimate from .noise and sampled kT/C, because ngspice has no periodic noise "
         "analysis.")
+    if data["unconverged"]:
+        text = UNCONVERGED
+        if data["model_unconverged"]:
+            text += (" The model_thd row compares the model with such a transistor figure, so it "
+                     "is not converged either.")
+        lines += paragraph(text)
 
     lines += heading("Mismatch")
     lines += list_table("Mismatch rows read as follows, over the samples of each corner.",
@@ -968,9 +1015,12 @@ def render(data):
     tran_folder = shown_path(data["tran_record"].parent)
     tran_tag = data["tran_value"].tag
     lines += heading("Output spectrum")
-    lines += paragraph(
-        f"The sampled VOUT spectrum of the 1 kHz, 1.0 Vpp tone is drawn by lpf/plots.py from "
-        f"the tran bench's record at {typical} ({tran_folder}/tran1k.txt, {tran_tag}).")
+    text = (f"The sampled VOUT spectrum of the 1 kHz, 1.0 Vpp tone is drawn by lpf/plots.py from "
+            f"the tran bench's record at {typical} ({tran_folder}/tran1k.txt, {tran_tag}).")
+    if data["tran_reltol"] >= DEFAULT_RELTOL:
+        text += (f" The record was read at reltol {tolerance_text(data['tran_reltol'])}, "
+                 f"ngspice's default, so its harmonics are not converged.")
+    lines += paragraph(text)
     lines += figure("spectrum_1k_tt.png", f"VOUT spectrum, tran bench, {typical}, "
                                           f"{tran_folder} ({tran_tag}).")
 
@@ -1010,14 +1060,16 @@ def render(data):
     lines += heading("MOS filter against its all-MIM twin")
     twin_folder = shown_path(data["twin_log"].parent)
     twin_value = data["twin_value"]
+    twin_note = solver_note(twin_value.reltol)
+    twin_suffix = f" ({twin_note})" if twin_note else ""
     lines += list_table(
         f"The twin bench runs the MOS filter and its all-MIM twin side by side at {typical}, "
         f"both as schematics ({twin_folder}, {twin_value.tag}).",
         ["Filter", "THD at 1 kHz, 1.0 Vpp (dB)"],
-        [["MOS gate capacitors", f"{data['thd_mos']:.2f}"],
-         ["All-MIM twin", f"{data['thd_mim']:.2f}"],
+        [["MOS gate capacitors", f"{data['thd_mos']:.2f}{twin_suffix}"],
+         ["All-MIM twin", f"{data['thd_mim']:.2f}{twin_suffix}"],
          [f"Excess, {limit_text(lpf.rows['thd_vs_mim'])} dB",
-          value_text(lpf.rows["thd_vs_mim"], twin_value.value)]])
+          value_text(lpf.rows["thd_vs_mim"], twin_value.value, twin_value.reltol)]])
     mos_count = data["mos_count"]
     lines += list_table(
         f"A MOS unit holds {data['mos_unit_ff']:.1f} fF on an 8 um by 8 um gate (noise bench, "

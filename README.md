@@ -72,10 +72,10 @@ holds thd_vs_mim and model_thd in this revision.
 |-------------------------------|----------------|----------|----------|----------|---------|------------|
 | Gain at 1 kHz (dB)            | -0.4 to +0.2   | 0.0671   | 0.0378   | 0.1028   | tran    | extracted  |
 | Gain in mismatch, 10 samples (dB) | -0.4 to +0.2 | 0.0656 to 0.0698 |  |     | tran    | extracted  |
-| THD at 1 kHz, 1.0 Vpp (dB)    | at most -60    | -94.71   | -85.03   | -93.90   | tran    | extracted  |
+| THD at 1 kHz, 1.0 Vpp (dB)    | at most -60    | -94.71 (reltol 1e-3, not converged) | -85.03 (reltol 1e-3, not converged) | -93.90 (reltol 1e-3, not converged) | tran | extracted |
 | Lowest gate overdrive (V)     | at least 0.3   | 0.4290   | 0.3248   | 0.5233   | tran    | extracted  |
 | Power (uW)                    | at most 250    | 232.3    |          |          | tran    | extracted  |
-| THD above all-MIM twin (dB)   | at most 3      | 4.65, not met |     |          | twin    | schematic  |
+| THD above all-MIM twin (dB)   | at most 3      | 4.65, not met (reltol 1e-3, not converged) | | | twin | schematic |
 | Dynamic range (dB), estimate  | at least 76    | 78.45    | 80.81    | 76.14    | noise   | schematic  |
 | Least phase margin (deg)      | at least 55    | 68.3     | 80.6     | 64.0     | stab    | extracted  |
 | Start-up settling (ms)        | at most 2      | 0.79     | 0.78     | 0.80     | startup | extracted  |
@@ -91,9 +91,15 @@ holds thd_vs_mim and model_thd in this revision.
 | OTA 1 random offset, sigma of 10 samples (mV) | at most 1.5 | 0.62 |  |      | ota     | schematic  |
 | Bias current error, worst of three (%) | at most 10 | 2.57 | 2.20     | 3.01     | ota     | schematic  |
 | Output quiescent current against 5 x IB (%) | -20 to +40 | +11.5 | -7.1 | +24.9 | ota   | schematic  |
-| THD in mismatch, 10 samples (dB) | at most -60 | -98.47 to -87.41 |   |          | tran    | extracted  |
+| THD in mismatch, 10 samples (dB) | at most -60 | -98.47 to -87.41 (reltol 1e-3, not converged) | | | tran | extracted |
 | Least falling-over-rising slew ratio | at least 0.5 | 0.590 | 0.691   | 0.545    | model   | schematic OTA |
-| Model minus transistors, 1 kHz THD (dB) | within 6 | +2.11 | +7.50, not met | +9.22, not met | model | model, extracted |
+| Model minus transistors, 1 kHz THD (dB) | within 6 | +2.11 (reltol 1e-3, not converged) | +7.50, not met (reltol 1e-3, not converged) | +9.22, not met (reltol 1e-3, not converged) | model | model, extracted |
+
+The THD figures were read at ngspice's default tolerance (reltol 1e-3),
+which does not resolve the filter's distortion, so they are not converged and
+are not the circuit's THD. No deck of the project sets a tolerance, so this
+holds for every THD of the twin bench and of the model bench's transistor
+tone too, and the model's THD row is judged against such a figure.
 
 The budget and datasheet in doc/datasheet.rst come from the same run
 (`make budget`, `make datasheet`).
@@ -118,7 +124,8 @@ harmonic at tt, and settles each OTA's last part with its own tail time
 constant by step direction. In run "model" of this revision (`signoff sim
 signoff/lpf.toml model --corner tt,ss_cold,ff_hot --samples 0`) its 1 kHz
 THD reads -93.05 dB at tt against -95.16 dB on the transistors (extracted
-lpf_int1), and +7.50 dB and +9.22 dB from them at ss_cold and ff_hot, so the model_thd row stands in
+lpf_int1, read at reltol 1e-3 and not converged), and +7.50 dB and +9.22 dB
+from them at ss_cold and ff_hot, so the model_thd row stands in
 signoff/pending (design review, W11). The planted fault
 tests/faults/c3_count_swapped.patch types C3's count as 102 for 201 in
 lpf_scn3; the model then read 14.843 dB of attenuation at 8 kHz in the CI
@@ -151,7 +158,8 @@ are schematic (cells/lpf_top_mos.spice and cells/lpf_top_mim.spice, written
 by cells/make_twin.py), because the twin row compares schematic transistors;
 in run "twin" of this revision the MOS filter reads -99.29 dB and its
 all-MIM twin -103.93 dB, 4.65 dB apart against the 3 dB row, which stands in
-signoff/pending since the OTA rebalance (design review, W3a). The
+signoff/pending since the OTA rebalance (design review, W3a). Both figures
+were read at reltol 1e-3 and are not converged. The
 82 dB stretch row of dynamic range is missed at every corner and stands in
 signoff/pending.
 
@@ -161,17 +169,20 @@ through a switch, each J node's held offset is read, and the bridges are
 shifted by the ladder's DC response to the three offsets before the run
 proper. In ten mismatch samples at tt with the extracted lpf_int1 (run
 "mm2", `signoff sim signoff/lpf.toml tran --corner tt --samples 10`) the THD
-reads -87.41 dB to
--98.47 dB and the gain 0.0656 dB to 0.0698 dB, with no VOUT trend above
-2.8 uV over a record. The OTA's random offset is 0.71 mV (one sigma of ten
-mismatch samples at tt, ota bench, run "final_ota_mc" of the earlier OTA).
-The THD floor of the transient settings, on a linear ladder with ideal
-parts, is -117.8 dB (`make floor`).
+reads -87.41 dB to -98.47 dB (reltol 1e-3, not converged) and the gain
+0.0656 dB to 0.0698 dB, with no VOUT trend above 2.8 uV over a record. The
+OTA's random offset is 0.71 mV (one sigma of ten mismatch samples at tt, ota
+bench, run "final_ota_mc" of the earlier OTA).
+On a linear ladder with ideal parts the transient settings leave a THD floor
+of -117.8 dB (`make floor`). That floor is no bound on the figures above. A
+solver's error in a linear network stays linear and makes no harmonics, so a
+linear ladder cannot show the solver's error in the nonlinear filter.
 
 The extracted section reads 0.2 dB more gain than the schematic (-0.131 dB
 at tt on the schematic), mostly from the 2.7 % that Magic adds to CIN, and a
 THD 2 to 9 dB above the schematic's, whose cause is not found (design review,
-finding T5; design failure notes, item 6).
+finding T5; design failure notes, item 6). Both THD figures of that
+comparison were read at reltol 1e-3 and are not converged.
 
 The tran, twin and model tone decks start each tone from the linear ladder's
 steady state (benches/steady.spice, written by `make steady` from the unit
@@ -186,7 +197,8 @@ held 20 us settles the start state regardless, and each run stops without a
 record if a J node is more than 20 mV from VVG before the clock starts.
 `make offset` forces 2 mV on OTA 1 of the extraction and compares the
 bench's record with the same run after 1 ms more pre-roll (-101.30 against
--102.14 dB in run "offset" of this revision, extracted lpf_int1). `make typical` on a fresh clone with an empty
+-102.14 dB in run "offset" of this revision, extracted lpf_int1, both at
+reltol 1e-3 and not converged). `make typical` on a fresh clone with an empty
 HOME builds the layout and the extraction, then runs the tt tran: 3 min 49 s
 of wall time and 231 s of CPU (`/usr/bin/time make typical`). CI on a clean
 clone (run "ci") took 18 min 1 s on 8 cores and 88.4 CPU-minutes, above the
@@ -194,7 +206,9 @@ aim of 15 minutes and 70 CPU-minutes, because the time step and run length
 of the long decks have not been chosen by a study yet.
 
 The sampled VOUT spectrum of the tt run is drawn below (doc/spectrum_1k_tt.png,
-generated by `python3 -m lpf.plots` from run "ci"'s tran1k.txt at tt).
+generated by `python3 -m lpf.plots` from the tran1k.txt of `make typical` on
+this revision, extracted lpf_int1, which reads the gain and THD of run "ci"
+at tt). It was read at reltol 1e-3, so its harmonics are not converged.
 
 ![VOUT spectrum at tt](doc/spectrum_1k_tt.png)
 
