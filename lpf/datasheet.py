@@ -347,10 +347,13 @@ def missed(row, value):
             (row.high is not None and value > row.high))
 
 
+def noted(text, *notes):
+    notes = [note for note in notes if note]
+    return text + (f" ({', '.join(notes)})" if notes else "")
+
+
 def value_text(row, value, reltol=None):
-    notes = [note for note in ("missed" if missed(row, value) else None, solver_note(reltol))
-             if note]
-    return number(value) + (f" ({', '.join(notes)})" if notes else "")
+    return noted(number(value), "missed" if missed(row, value) else None, solver_note(reltol))
 
 
 def unconverged(values):
@@ -431,8 +434,7 @@ def mismatch_rows(config, values, pending):
             else:
                 count = str(row.samples)
                 reading = f"{value_text(row, numbers[0])} ({group[0].kind})"
-            if note:
-                reading += f" ({note})"
+            reading = noted(reading, note)
             table.append([row.name, row.about[0].upper() + row.about[1:], limit_text(row),
                           corner, count, reading, row.unit, row.bench,
                           ", ".join(sorted({value.tag for value in group})),
@@ -1019,7 +1021,8 @@ def render(data):
             f"the tran bench's record at {typical} ({tran_folder}/tran1k.txt, {tran_tag}).")
     if data["tran_reltol"] >= DEFAULT_RELTOL:
         text += (f" The record was read at reltol {tolerance_text(data['tran_reltol'])}, "
-                 f"ngspice's default, so its harmonics are not converged.")
+                 f"which does not resolve the filter's distortion, so its harmonics are not "
+                 f"converged.")
     lines += paragraph(text)
     lines += figure("spectrum_1k_tt.png", f"VOUT spectrum, tran bench, {typical}, "
                                           f"{tran_folder} ({tran_tag}).")
@@ -1061,13 +1064,12 @@ def render(data):
     twin_folder = shown_path(data["twin_log"].parent)
     twin_value = data["twin_value"]
     twin_note = solver_note(twin_value.reltol)
-    twin_suffix = f" ({twin_note})" if twin_note else ""
     lines += list_table(
         f"The twin bench runs the MOS filter and its all-MIM twin side by side at {typical}, "
         f"both as schematics ({twin_folder}, {twin_value.tag}).",
         ["Filter", "THD at 1 kHz, 1.0 Vpp (dB)"],
-        [["MOS gate capacitors", f"{data['thd_mos']:.2f}{twin_suffix}"],
-         ["All-MIM twin", f"{data['thd_mim']:.2f}{twin_suffix}"],
+        [["MOS gate capacitors", noted(f"{data['thd_mos']:.2f}", twin_note)],
+         ["All-MIM twin", noted(f"{data['thd_mim']:.2f}", twin_note)],
          [f"Excess, {limit_text(lpf.rows['thd_vs_mim'])} dB",
           value_text(lpf.rows["thd_vs_mim"], twin_value.value, twin_value.reltol)]])
     mos_count = data["mos_count"]

@@ -12,20 +12,24 @@ from lpf import LpfError
 DEFAULT_RELTOL = 1e-3
 
 SETTING = re.compile(r"(?im)^\s*\.?options?\b[^\n]*?\breltol\s*=\s*(\S+)")
+INCLUDE = re.compile(r"(?im)^\s*\.include\s+\"?([^\s\"]+)")
 
 
 def deck_reltol(folder, deck):
-    """reltol of a run's deck, else of the .spiceinit of its signoff run, else the default."""
-    path = Path(folder) / deck
+    """reltol of a run's deck, else of the files beside it that it includes, else the default."""
+    folder = Path(folder).resolve()
+    path = folder / deck
     if not path.is_file():
         raise LpfError(f"{path} is missing, so the solver tolerance of its THD is unknown")
-    found = SETTING.findall(path.read_text())
+    text = path.read_text()
+    found = SETTING.findall(text)
 
-    # signoff keeps its options in RUN/spice/.spiceinit, three levels above a bench folder
-    parents = Path(folder).resolve().parents
-    spiceinit = parents[2] / "spice" / ".spiceinit" if len(parents) > 2 else None
-    if not found and spiceinit and spiceinit.is_file():
-        found = SETTING.findall(spiceinit.read_text())
+    # signoff hands a command bench its options in the header beside its decks
+    if not found:
+        for name in INCLUDE.findall(text):
+            included = (folder / name).resolve()
+            if included.parent == folder and included.is_file():
+                found += SETTING.findall(included.read_text())
     if not found:
         return DEFAULT_RELTOL
     try:

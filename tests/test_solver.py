@@ -26,14 +26,21 @@ def test_deck_reltol(tmp_path, deck, reltol):
     assert solver.deck_reltol(folder, "run.sp") == pytest.approx(reltol)
 
 
-def test_spiceinit_when_deck_sets_none(tmp_path):
+def test_header_beside_a_command_deck(tmp_path):
     folder = bench_folder(tmp_path)
-    (folder / "run.sp").write_text("* tran\n")
-    (tmp_path / "spice").mkdir()
-    (tmp_path / "spice" / ".spiceinit").write_text("set num_threads=1\noption reltol=1e-5\n")
-    assert solver.deck_reltol(folder, "run.sp") == pytest.approx(1e-5)
-    (folder / "run.sp").write_text("* tran\n.option reltol=1e-4\n")
-    assert solver.deck_reltol(folder, "run.sp") == pytest.approx(1e-4)
+    header = folder / "header.spice"
+    header.write_text("* tt\n.option seed=1 reltol=1e-5\n")
+    (folder / "tone.sp").write_text(f"* tone\n.include {header}\n.include filter.spice\n")
+    assert solver.deck_reltol(folder, "tone.sp") == pytest.approx(1e-5)
+    (folder / "tone.sp").write_text(f"* tone\n.include {header}\n.option reltol=1e-4\n")
+    assert solver.deck_reltol(folder, "tone.sp") == pytest.approx(1e-4)
+
+
+def test_include_outside_the_run_is_not_read(tmp_path):
+    folder = bench_folder(tmp_path)
+    (tmp_path / "fixture.spice").write_text(".option reltol=1e-5\n")
+    (folder / "tone.sp").write_text(f"* tone\n.include {tmp_path / 'fixture.spice'}\n")
+    assert solver.deck_reltol(folder, "tone.sp") == solver.DEFAULT_RELTOL
 
 
 def test_missing_deck_fails(tmp_path):
