@@ -51,7 +51,7 @@ xnabl    pleft vabn  gsink VSS  sky130_fd_pr__nfet_01v8    w=2.2  l=2    ad=0.63
 
 * NMOS stack
 xnstkab  vabn  vabn  nstk  VSS  sky130_fd_pr__nfet_01v8    w=2    l=2    ad=0.58   as=0.58   pd=4.58   ps=4.58   mult=2 m=2      $ replica of nab at its current density
-xnstkout nstk  nstk  VSS   VSS  sky130_fd_pr__nfet_01v8    w=1    l=0.5  ad=0.29   as=0.29   pd=2.58   ps=2.58   mult=4 m=4      $ replica of nout at 1/10 size
+xnstkout nstk  nstk  VSS   VSS  sky130_fd_pr__nfet_01v8    w=4    l=2    ad=1.16   as=1.16   pd=8.58   ps=8.58   mult=4 m=4      $ replica of nout at 1/10 size
 
 * PMOS stack
 * The sink mirrors a long reference of its own. vabp sits about 0.16 V
@@ -75,8 +75,10 @@ xncasbias vcasn vcasn VSS   VSS  sky130_fd_pr__nfet_01v8    w=0.42 l=16   ad=0.1
 * Both output devices run in weak inversion. Their drain voltage lowers
 * their threshold against the diode replicas, so the quiescent current
 * reads about 5.5x IB at tt and 6x IB at ff_hot.
+* nout and its replica are long because at L = 0.5 the flicker noise
+* of nout was the largest part of the sampled noise at ff_hot.
 xpout    OUT   gp    VDD   VDD  sky130_fd_pr__pfet_01v8_lvt w=3    l=2    ad=0.87   as=0.87   pd=6.58   ps=6.58   mult=40 m=40   $ 5x IB by the replica ratio, 10 uA in OTA 1
-xnout    OUT   gn    VSS   VSS  sky130_fd_pr__nfet_01v8    w=1    l=0.5  ad=0.29   as=0.29   pd=2.58   ps=2.58   mult=40 m=40    $ matches pout, Vdsat for 0.25 V headroom
+xnout    OUT   gn    VSS   VSS  sky130_fd_pr__nfet_01v8    w=4    l=2    ad=1.16   as=1.16   pd=8.58   ps=8.58   mult=40 m=40    $ matches pout, weak inversion for 0.25 V headroom
 
 * ------------------------------------------------------------------
 * Compensation
@@ -95,10 +97,11 @@ cbp      OUT   VSS   2.2496p $ 5% of xccn and xccp
 * ------------------------------------------------------------------
 * Undecoupled, these high-impedance gates carried the signal from one
 * side of the folded stage to the other, and the loop gain rose again
-* to +19 dB at 4 MHz.
+* to +19 dB at 4 MHz. The class-AB gates take 8 pF each, because at
+* 2 pF the noise of their stacks still reached the output below 1 MHz.
 xdcasn   VSS   vcasn VSS   VSS  sky130_fd_pr__nfet_01v8    w=8    l=8    ad=2.32   as=2.32   pd=16.58  ps=16.58  mult=4 m=4      $ 2 pF gate capacitance, inverted at 1.0 V
-xdabn    VSS   vabn  VSS   VSS  sky130_fd_pr__nfet_01v8    w=8    l=8    ad=2.32   as=2.32   pd=16.58  ps=16.58  mult=4 m=4      $ 2 pF, inverted at 1.3 V
-xdabp    VDD   vabp  VDD   VDD  sky130_fd_pr__pfet_01v8    w=8    l=8    ad=2.32   as=2.32   pd=16.58  ps=16.58  mult=4 m=4      $ 2 pF, inverted at 1.1 V below VDD
+xdabn    VSS   vabn  VSS   VSS  sky130_fd_pr__nfet_01v8    w=8    l=8    ad=2.32   as=2.32   pd=16.58  ps=16.58  mult=16 m=16    $ 8 pF, inverted at 1.3 V
+xdabp    VDD   vabp  VDD   VDD  sky130_fd_pr__pfet_01v8    w=8    l=8    ad=2.32   as=2.32   pd=16.58  ps=16.58  mult=16 m=16    $ 8 pF, inverted at 1.1 V below VDD
 
 * Wire load estimate
 cwgp     gp    VSS   20f

@@ -684,11 +684,9 @@ row says otherwise, figures come from ``signoff sim signoff/lpf.toml BENCH
      - Meeting a slew ratio of 0.5 needs a tail of at most 8.4 x IB, which
        costs noise at ff_hot.
      - minor
-     - The split of W3 reads 76.14 dB at ff_hot, 0.14 dB above the row.
-       Restated for the fully differential filter, whose dynamic range is about
-       that of the single-ended one plus 3 dB plus 10 log 0.65 for the
-       capacitor part, this gives about 77.3 dB at ff_hot, with the OTA share
-       better than that.
+     - The split of W3 was kept. Counted by net (W22), the range reads
+       75.00 dB at ff_hot, below the row, which stands in signoff/pending.
+       The fully differential filter's figure is restated from that count.
      - dr_inband at every corner (noise bench).
    * - W21
      - THD figures read at ngspice's default tolerance (reltol 1e-3), which
@@ -697,3 +695,10 @@ row says otherwise, figures come from ``signoff sim signoff/lpf.toml BENCH
      - Each is marked not converged, and the datasheet reads the tolerance
        from the deck that ran.
      - tests/test_datasheet.py.
+   * - W22
+     - The noise bench counted named capacitors and each OTA's own integrator
+       only, reading 76.14 dB at ff_hot.
+     - serious
+     - Every switched net and every path counted. 75.00 dB after three
+       attempts, pending.
+     - noise_offset_match, dr_inband (noise bench).

@@ -433,3 +433,50 @@ signoff now depends on the extraction, which ``make netlist`` builds.
 A waveform file cut inside its last number was read with that number a tenth
 of its value, and a file that is not UTF-8 stopped the reader with a trace.
 Both now fail with a message that names the file and the line.
+
+17. Dynamic range with every switched capacitance counted
+=========================================================
+
+The noise bench took each OTA's error sample only as charge left in its own
+integrator and counted the named capacitors alone, and read 76.14 dB at
+ff_hot. The channel side of each switched MOS unit carries 616 fF against
+491 fF from its gate, and the MIM bottom plates, the switches and the plate
+wiring are switched between VVG and the junction too, while the same error
+sample is also read by the next stage on the OTA's output. The bench now
+finds every net that a clocked switch joins to VVG and to a junction,
+measures its capacitance with its switches open, and carries each error
+along every path. It reads 74.52 dB at ff_hot on the earlier circuit, and
+its DC response from each OTA's offset comes within 0.2 % of whole-filter
+runs with the offset forced (scratch runs of `signoff sim signoff/lpf.toml
+noise --corner ff_hot` on copies of this revision's bench, schematic
+lpf_int1).
+
+The first count took a plate's capacitance to its own junction as free of
+charge. With the units in a p-well on the junction (the first attempt
+below), the forced run on OTA 1 then read 21 % above the estimate. That part
+has no voltage across it while the plate sits on the junction, so it
+carries the error that the junction held while the plate sat on VVG, and the
+estimate now counts it there.
+
+Three attempts followed, all read by the same bench at ff_hot:
+
+- The MOS units of each section in an isolated p-well tied to its junction
+  (lpf_int1 drawn and extracted) read 74.15 dB. The channel-to-body
+  capacitance of a switched unit then lies between its plate and the
+  junction, which carries the held error as above, and C1 and C2 lost their
+  channel-to-body load, so the loops' feedback factor and the folded OTA
+  noise rose. The change was taken out.
+- Each unit in a p-well tied to its own channel (schematic) cut the
+  switched capacitance at J1 from 34.4 pF to 28.6 pF and the kT/C from
+  37.0 uV to 34.9 uV, but the folded noise of OTA 1 and OTA 2 at VOUT rose
+  from 35.0 and 35.5 uV to 37.9 and 42.3 uV, 74.04 dB in all. With the p-wells on the
+  switched units alone the range read 75.06 dB, but then the units of one
+  node sit at different body bias, which the charge mirror does not allow.
+- About half of each OTA's folded noise came from the output stage and the
+  class-AB bias: the flicker noise of the output NMOS at L = 0.5 and the
+  stacks' noise reaching gn and gp below 1 MHz. The output NMOS and its
+  replica are now W = 4, L = 2, and the class-AB gates take 8 pF each. The
+  range reads 75.00 dB at ff_hot with lpf_int1 extracted, and an operating
+  point of the three OTAs at tt draws 0.07 uA more.
+
+The row stays missed, in signoff/pending, with 75.00 dB as its best figure.

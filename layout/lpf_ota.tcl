@@ -57,14 +57,15 @@ set kinds {
     pab      {pfet_01v8_lvt 4.4  2    5}
     pabl     {pfet_01v8_lvt 4.4  2    10}
     rzp      {pfet_01v8_lvt 1.2  0.6  2}
-    dabp     {pfet_01v8     8    8    4}
+    dabp     {pfet_01v8     8    8    16}
     sink     {nfet_01v8_lvt 8    4    1}
     ncas     {nfet_01v8     8    2    4}
     decap    {nfet_01v8     8    8    4}
-    nout     {nfet_01v8     1    0.5  40}
+    dabn     {nfet_01v8     8    8    16}
+    nout     {nfet_01v8     4    2    40}
     nab      {nfet_01v8     2.2  2    5}
     nstkab   {nfet_01v8     2    2    2}
-    nstk     {nfet_01v8     1    0.5  4}
+    nstk     {nfet_01v8     4    2    4}
     nsink    {nfet_01v8     1    4    2}
     nsnkref  {nfet_01v8     1    4    1}
     ncasbias {nfet_01v8     0.42 16   1}
@@ -120,7 +121,7 @@ set out_p_units [list $pout_unit $pout_unit \
 
 set misc_p_units [list \
     {rzp VSS {ccp gp ccp}} \
-    [list dabp vabp [alternate VDD VDD 4]]]
+    [list dabp vabp [alternate VDD VDD 16]]]
 
 set sink_l {sink gsink {foldl degl}}
 set sink_r {sink gsink {foldr degr}}
@@ -132,7 +133,7 @@ set sink_units [list $sink_x $sink_l $sink_r $sink_r $sink_l $sink_l $sink_r \
 
 set decap_units [list \
     [list decap vcasn [alternate VSS VSS 4]] \
-    [list decap vabn  [alternate VSS VSS 4]]]
+    [list dabn  vabn  [alternate VSS VSS 16]]]
 
 set out_n_units [list \
     [list nout gn [alternate VSS OUT1 40]] \

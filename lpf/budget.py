@@ -13,9 +13,8 @@ from pathlib import Path
 import numpy as np
 
 from lpf import LpfError
-from lpf.noise import (BAND_HZ, BOLTZMANN, NYQUIST_HZ, SWITCHED, OtaNoise, capacitor_values,
-                       charge_transfers, estimate, folded_variance, input_transfer, psd_at,
-                       read_devices, white_psd)
+from lpf.noise import (BAND_HZ, SIGNAL_RMS_V, band_integral, capacitor_values,
+                       input_transfer, read_devices)
 from lpf.wave import read_wave
 
 # ------------------------------------------------------------------
@@ -29,9 +28,8 @@ MOS_UNIT        = ("sky130_fd_pr__nfet_01v8", 8.0, 8.0)
 MIM_UNIT        = ("sky130_fd_pr__cap_mim_m3_1", 7.0, 7.0)
 MIM_KIND        = MIM_UNIT[0]
 
-SPECTRUM_HZ     = np.concatenate((BAND_HZ, np.geomspace(BAND_HZ[-1], NYQUIST_HZ, 400)[1:]))
+NOISE_FILE      = "vout_noise.txt"
 DR_TOLERANCE_DB = 0.01
-MILLER          = ("xccn", "xccp")
 
 TONE_HZ         = 1e3
 STEP            = 1e-4
@@ -91,89 +89,33 @@ def figure(figures, name, path):
     return figures[name]
 
 
-def read_temperature(path):
-    found = re.findall(r"(?mi)^\s*\.temp\s+(\S+)\s*$", read_text(path))
-    if len(found) != 1:
-        raise LpfError(f"{path}: expected one .temp line, found {len(found)}")
-    try:
-        return float(found[0])
-    except ValueError:
-        raise LpfError(f"{path}: .temp {found[0]} is not a number") from None
-
-
 def unit_caps(figures, path):
     return {MOS_UNIT: figure(figures, "mos_unit_ff", path) * 1e-15,
             MIM_UNIT: figure(figures, "mim_unit_ff", path) * 1e-15}
-
-
-def read_otas(folder, figures):
-    otas = {}
-    for junction in SWITCHED:
-        wave = read_wave(folder / f"ota{junction}_noise.txt", scale="frequency")
-        f_cl = figure(figures, f"f_cl_ota{junction}_mhz", folder / "command.log") * 1e6
-        otas[junction] = OtaNoise(wave["frequency"], wave["psd"], f_cl)
-    return otas
 
 
 def ladder_devices():
     return read_devices("\n".join(read_text(ROOT / path) for path in NETWORKS))
 
 
-def device_cap(devices, instance, units, source):
-    if instance not in devices:
-        raise LpfError(f"{source}: no instance {instance}")
-    device = devices[instance]
-    unit = (device.kind, device.w, device.l)
-    if unit not in units:
-        raise LpfError(f"{source}: {instance}: no unit capacitance for {unit}")
-    return device.m * units[unit]
-
 # ------------------------------------------------------------------
 # Noise at VOUT
 # ------------------------------------------------------------------
 
 
-def ktc_density(cap, temp_c, gain2):
-    """One-sided PSD at VOUT of a capacitor sampled at its junction, 2kT C per clock period."""
-    return white_psd(2 * BOLTZMANN * (temp_c + 273.15) * cap) * gain2
-
-
-def sampled_variance(beta, c_miller, temp_c):
-    return 2 * BOLTZMANN * (temp_c + 273.15) * beta / c_miller
-
-
-def noise_at_vout(folder, temp_c, units=None):
-    """PSDs at VOUT (V^2/Hz) of the noise bench run in folder, from 300 Hz to 64 kHz.
-    OTA PSDs add the folded variance as a white floor, as the estimate does."""
-    folder = Path(folder)
-    log = folder / "command.log"
-    figures = read_figures(log)
-    if units is None:
-        units = unit_caps(figures, log)
-    caps = capacitor_values(ladder_devices(), units)
-    otas = read_otas(folder, figures)
-
-    gain2 = {junction: np.abs(transfer) ** 2
-             for junction, transfer in charge_transfers(caps, SPECTRUM_HZ).items()}
-    spectra = {"freq": SPECTRUM_HZ.copy(), "ktc": np.zeros_like(SPECTRUM_HZ)}
-    for junction, names in SWITCHED.items():
-        for name in names:
-            spectra["ktc"] += ktc_density(caps[name], temp_c, gain2[junction])
-        ota = otas[junction]
-        switched_cap = sum(caps[name] for name in names)
-        density = psd_at(ota.freq, ota.psd, SPECTRUM_HZ) + white_psd(folded_variance(ota))
-        spectra[f"ota{junction}"] = density * switched_cap ** 2 * gain2[junction]
-
-    spectra["total"] = spectra["ktc"] + sum(spectra[f"ota{junction}"] for junction in SWITCHED)
+def noise_at_vout(folder):
+    """PSDs at VOUT (V^2/Hz) that the noise bench run in folder wrote, from 300 Hz
+    to 64 kHz, with each OTA's in-band and folded parts added."""
+    wave = read_wave(Path(folder) / NOISE_FILE, scale="frequency")
+    spectra = {"freq": wave["frequency"],
+               "ktc": sum(wave[f"ktc{index}"] for index in (1, 2, 3))}
+    for index in (1, 2, 3):
+        spectra[f"ota{index}"] = wave[f"ota{index}_inband"] + wave[f"ota{index}_folded"]
+    spectra["total"] = wave["total"]
+    parts = spectra["ktc"] + sum(spectra[f"ota{index}"] for index in (1, 2, 3))
+    if not np.allclose(parts, spectra["total"], rtol=1e-4, atol=0):
+        raise LpfError(f"{Path(folder) / NOISE_FILE}: the parts do not add up to the total")
     return spectra
-
-
-@dataclass
-class MillerCheck:
-    c_miller: float
-    beta: float
-    formula: float
-    folded: float
 
 
 @dataclass
@@ -182,53 +124,32 @@ class NoiseSection:
     total: float
     dr_db: float
     bench_dr_db: float
-    miller: dict
-
-
-def feedback_factor(path, units):
-    devices = read_devices(read_text(path))
-    feedback = device_cap(devices, "xcf", units, path)
-    junction = device_cap(devices, "xcj", units, path)
-    return feedback / (feedback + junction)
-
-
-def miller_cap(path, units):
-    found = re.search(r"(?ims)^\s*\.subckt\s+lpf_ota\b.*?^\s*\.ends\b", read_text(path))
-    if not found:
-        raise LpfError(f"{path}: no subcircuit lpf_ota")
-    devices = read_devices(found[0])
-    return sum(device_cap(devices, instance, units, path) for instance in MILLER)
+    switched: dict
 
 
 def noise_section(folder):
     log = folder / "command.log"
     figures = read_figures(log)
     bench_dr_db = figure(figures, "dr_db", log)
-    temp_c = read_temperature(folder / "header.spice")
-    units = unit_caps(figures, log)
-    caps = capacitor_values(ladder_devices(), units)
-    otas = read_otas(folder, figures)
-    budget = estimate(caps, temp_c, otas)
+    wave = read_wave(folder / NOISE_FILE, scale="frequency")
+    freq = wave["frequency"]
+    if freq[0] > BAND_HZ[0] or freq[-1] < BAND_HZ[-1]:
+        raise LpfError(f"{folder / NOISE_FILE} does not cover 300 Hz to 3.4 kHz")
 
     sources = {}
-    for junction, names in SWITCHED.items():
-        for name in names:
-            sources[(junction, f"kT/C {name}")] = budget.ktc[name]
-        sources[(junction, f"OTA {junction} in-band")] = budget.ota_inband[junction]
-        sources[(junction, f"OTA {junction} folded")] = budget.ota_folded[junction]
-
-    # Miller estimate beside the junction noise that .noise puts above Nyquist
-    c_miller = miller_cap(folder / "cells.spice", units)
-    miller = {}
-    for junction, ota in otas.items():
-        beta = feedback_factor(folder / f"ota{junction}.sp", units)
-        miller[junction] = MillerCheck(c_miller, beta, sampled_variance(beta, c_miller, temp_c),
-                                       folded_variance(ota))
-
-    if abs(budget.dr_db - bench_dr_db) > DR_TOLERANCE_DB:
-        raise LpfError(f"recomputed dynamic range {budget.dr_db:.3f} dB differs from dr_db = "
+    for index in (1, 2, 3):
+        for column, name in ((f"ktc{index}", "kT/C"), (f"ota{index}_inband", f"OTA {index} in-band"),
+                             (f"ota{index}_folded", f"OTA {index} folded")):
+            sources[(index, name)] = float(band_integral(np.interp(BAND_HZ, freq, wave[column])))
+    total = sum(sources.values())
+    dr_db = float(20 * np.log10(SIGNAL_RMS_V / np.sqrt(total)))
+    if abs(dr_db - bench_dr_db) > DR_TOLERANCE_DB:
+        raise LpfError(f"recomputed dynamic range {dr_db:.3f} dB differs from dr_db = "
                        f"{bench_dr_db:.2f} in {log} by more than {DR_TOLERANCE_DB} dB")
-    return NoiseSection(sources, budget.total, budget.dr_db, bench_dr_db, miller)
+
+    switched = {index: (figure(figures, f"named_j{index}_pf", log),
+                        figure(figures, f"switched_j{index}_pf", log)) for index in (1, 2, 3)}
+    return NoiseSection(sources, total, dr_db, bench_dr_db, switched)
 
 # ------------------------------------------------------------------
 # Distortion shares
@@ -355,14 +276,11 @@ def noise_lines(section, source):
               f"Dynamic range:  {section.dr_db:.2f} dB for 1.0 Vpp, recomputed ({source})",
               f"Bench dr_db:    {section.bench_dr_db:.2f} dB ({source}, command.log)", ""]
 
-    rows = [[str(junction), f"{check.c_miller * 1e12:.2f}", f"{check.beta:.3f}",
-             f"{np.sqrt(check.formula) * 1e6:.2f}", f"{np.sqrt(check.folded) * 1e6:.2f}",
-             f"{check.folded / check.formula:.2f}", source]
-            for junction, check in section.miller.items()]
-    lines += ["Sampled OTA noise at each junction, the Miller estimate 2kT beta / C",
-              "against the junction noise above 64 kHz from .noise:", ""]
-    lines += table(["OTA", "Miller (pF)", "Beta", "Estimate (uV rms)", "Folded (uV rms)",
-                    "Ratio (power)", "Run"], rows)
+    rows = [[str(junction), f"{named:.3f}", f"{counted:.3f}", f"{counted / named:.3f}", source]
+            for junction, (named, counted) in section.switched.items()]
+    lines += ["Capacitance that takes each OTA's transfer-phase error, named capacitors",
+              "against every capacitance switched at the junction, by net:", ""]
+    lines += table(["Junction", "Named (pF)", "Counted (pF)", "Ratio", "Run"], rows)
     return lines
 
 

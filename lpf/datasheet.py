@@ -499,19 +499,19 @@ def response_figures(record):
 # ------------------------------------------------------------------
 
 
-def budget_noise(folder, temp_c):
+def budget_noise(folder):
     try:
         budget = importlib.import_module("lpf.budget")
     except ModuleNotFoundError:
         raise LpfError("lpf.budget is not available, so the noise density "
                        "cannot be drawn") from None
-    return budget.noise_at_vout(folder, temp_c)
+    return budget.noise_at_vout(folder)
 
 
-def noise_density(source, folder, temp_c):
+def noise_density(source, folder):
     if not Path(folder).is_dir():
         raise LpfError(f"{folder}: no noise run")
-    result = source(folder, temp_c)
+    result = source(folder)
     missing = [key for key in ("freq",) + NOISE_KEYS if key not in result]
     if missing:
         raise LpfError(f"noise at VOUT lacks {', '.join(missing)}")
@@ -843,7 +843,7 @@ def generate(sources, noise_source=budget_noise):
     typical = list(lpf.corners)[0]
     dr_value = need("lpf", lpf_values, "dr_inband", typical)
     noise_folder = bench_folder(dr_value, "noise", typical)
-    density = noise_density(noise_source, noise_folder, float(lpf.corners[typical]["temp"]))
+    density = noise_density(noise_source, noise_folder)
     mos_unit_ff = log_figure(noise_folder / "command.log", "mos_unit_ff")
 
     # twin
@@ -1007,12 +1007,15 @@ def render(data):
     lines += heading("Noise")
     lines += paragraph(
         f"The noise density at VOUT is estimated from the {typical} run of the noise bench in "
-        f"{noise_folder}, with the OTA noise from .noise and the sampled kT/C of every switched "
-        f"capacitor. The total integrates to {density['inband_uv']:.1f} uV rms from 300 Hz to "
+        f"{noise_folder}. Every capacitance that a switch joins to VVG and to a summing junction "
+        f"is found by net in the filter's netlist and measured at the corner, and each OTA's "
+        f"noise is taken at its junction from .noise of its own devices in the filter held in "
+        f"each phase, along every path that reads it. The total integrates to "
+        f"{density['inband_uv']:.1f} uV rms from 300 Hz to "
         f"3.4 kHz (shaded), which is {dynamic_range:.2f} dB below a 1.0 Vpp tone. The "
         f"dr_inband row of the same run reads {number(data['dr_value'].value)} dB.")
     lines += figure("noise_density.png", f"Noise density at VOUT, noise bench, {typical}, "
-                                         f"{noise_folder} (schematic OTAs).")
+                                         f"{noise_folder} (lpf_int1 extracted).")
 
     tran_folder = shown_path(data["tran_record"].parent)
     tran_tag = data["tran_value"].tag

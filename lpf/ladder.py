@@ -188,3 +188,68 @@ def upper_levels(top, netlist_text):
     if not kept:
         raise LpfError(f"{top}: every subcircuit is already in the netlist")
     return "\n\n".join("\n".join(lines) for lines in kept) + "\n"
+
+# ------------------------------------------------------------------
+# Switched plates by net
+# ------------------------------------------------------------------
+
+PHASES   = ("p1", "p1b", "p1e", "p1eb", "p2", "p2b", "p2e", "p2eb")
+MOS_KIND = re.compile(r"(?i)(^|_)[np]fet(_|$)")
+
+
+def positional(line):
+    tokens = re.sub(r"\s*=\s*", "=", line).split()
+    return tokens[0].lower(), [token.lower() for token in tokens[1:] if "=" not in token]
+
+
+def flatten(lines, circuits, prefix="", nets=None, depth=0):
+    """Primitive devices under the instance lines, as (name, model, nets) with
+    ngspice's flat names of the nets (xint1.xscn.sd1)."""
+    if depth > 20:
+        raise LpfError("subcircuits nest more than 20 deep")
+    nets = nets or {}
+    devices = []
+    for line in lines:
+        name, fields = positional(line)
+        if name.startswith((".", "*")) or not fields:
+            continue
+        if name[0] != "x":
+            devices.append((prefix + name, None, [nets.get(net, net) for net in fields[:2]]))
+            continue
+        model, pins = fields[-1], [nets.get(net, net) for net in fields[:-1]]
+        if model not in circuits:
+            devices.append((prefix + name, model, pins))
+            continue
+        block = circuits[model]
+        ports = positional(block[0])[1][1:]
+        if len(ports) != len(pins):
+            raise LpfError(f"{prefix}{name}: {len(pins)} nets for {model}, which has {len(ports)} ports")
+        inner = {port: pin for port, pin in zip(ports, pins)}
+        for line_inner in block[1:-1]:
+            for net in positional(line_inner)[1][:-1]:
+                inner.setdefault(net, f"{prefix}{name}.{net}")
+        devices += flatten(block[1:-1], circuits, f"{prefix}{name}.", inner, depth + 1)
+    return devices
+
+
+def switched_plates(devices, junctions, reference="vvg"):
+    """Nets that a clocked switch joins to the reference and another to a
+    junction, for each junction."""
+    reach = {}
+    for name, model, pins in devices:
+        if model is None or not MOS_KIND.search(model) or len(pins) != 4:
+            continue
+        drain, gate, source = pins[:3]
+        if gate not in PHASES or drain == source:
+            continue
+        reach.setdefault(drain, set()).add(source)
+        reach.setdefault(source, set()).add(drain)
+    plates = {}
+    for junction in junctions:
+        plates[junction] = sorted(net for net, ends in reach.items()
+                                  if reference in ends and junction in ends)
+    counted = [net for found in plates.values() for net in found]
+    shared = sorted({net for net in counted if counted.count(net) > 1})
+    if shared:
+        raise LpfError(f"nets switched to more than one junction: {', '.join(shared)}")
+    return plates

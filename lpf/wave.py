@@ -87,3 +87,40 @@ def read_wave(path, scale="time"):
         data = data[flag == 1]
 
     return Wave(path, {name: data[:, index] for index, name in enumerate(header)})
+
+
+def read_raw(path):
+    """Vectors of a real binary raw file that ngspice's write command wrote."""
+    path = Path(path)
+    if not path.is_file():
+        raise LpfError(f"{path}: no such raw file")
+    data = path.read_bytes()
+    marker = data.find(b"Binary:\n")
+    if marker < 0:
+        raise LpfError(f"{path}: not a binary raw file")
+    lines = data[:marker].decode("utf-8", "replace").splitlines()
+
+    fields = {}
+    names = []
+    for number, line in enumerate(lines):
+        key, _, value = line.partition(":")
+        if key == "Variables":
+            names = [entry.split()[1] for entry in lines[number + 1:] if entry.strip()]
+            break
+        fields[key.strip()] = value.strip()
+    if "complex" in fields.get("Flags", ""):
+        raise LpfError(f"{path}: complex data, only real raw files are read")
+    try:
+        count, points = int(fields["No. Variables"]), int(fields["No. Points"])
+    except (KeyError, ValueError):
+        raise LpfError(f"{path}: no variable or point count") from None
+    if len(names) != count:
+        raise LpfError(f"{path}: {len(names)} variables listed, {count} declared")
+
+    body = data[marker + len(b"Binary:\n"):]
+    if len(body) != 8 * count * points:
+        raise LpfError(f"{path}: {len(body)} bytes of data, {8 * count * points} expected")
+    values = np.frombuffer(body, dtype="<f8").reshape(points, count)
+    if not np.isfinite(values).all():
+        raise LpfError(f"{path}: a value is not finite")
+    return Wave(path, {name: values[:, index] for index, name in enumerate(names)})

@@ -21,9 +21,10 @@ UNITS   = {budget.MOS_UNIT: 500e-15, budget.MIM_UNIT: 100e-15}
 SHARES  = {"ota_gain": -92.0, "ota_settling": -84.5, "switches": -88.0,
            "mos_cv": -101.0, "all": -83.1}
 
-# The case's command.log holds the figures that lpf.noise.estimate gives for
-# the case's own inputs, so its dr_db tests the guard and not the estimate.
-CASE_DR_DB = 73.74
+# The case's vout_noise.txt holds flat densities, 1.21e-12 V^2/Hz in all over
+# 300 Hz to 3.4 kHz, so the in-band noise is 61.25 uV and the range 75.23 dB.
+CASE_DR_DB = 75.23
+CASE_UV    = np.sqrt(1.21e-12 * 3100) * 1e6
 
 # ------------------------------------------------------------------
 # Fixtures
@@ -135,68 +136,29 @@ def test_mos_array_fails(run, tmp_path, monkeypatch, noise_folder):
 # ------------------------------------------------------------------
 
 
-def test_ktc_flat_transfer():
-    # 2kT C per clock period, white over 0 to 64 kHz, read back with a flat gain
-    cap, gain = 1e-12, 3e11
-    density = budget.ktc_density(cap, 27.0, np.full_like(noise.BAND_HZ, gain ** 2))
-    power = noise.band_integral(density)
-    assert power == pytest.approx(2 * KT_27C * cap * gain ** 2 * 3100 / 64e3, rel=1e-9)
-
-
-def test_sampled_variance():
-    assert budget.sampled_variance(0.5, 1e-12, 27.0) == pytest.approx(KT_27C / 1e-12, rel=1e-12)
-
-
-def test_feedback_factor(noise_folder):
-    # three feedback units over one junction unit, and the reverse
-    assert budget.feedback_factor(noise_folder / "ota1.sp", UNITS) == pytest.approx(0.75)
-    assert budget.feedback_factor(noise_folder / "ota3.sp", UNITS) == pytest.approx(0.25)
-
-
-def test_miller_cap(noise_folder):
-    assert budget.miller_cap(noise_folder / "cells.spice", UNITS) == pytest.approx(20e-12)
-
-
 def test_noise_section(run, noise_folder):
     section = budget.noise_section(noise_folder)
     assert section.dr_db == pytest.approx(CASE_DR_DB, abs=0.01)
     assert section.bench_dr_db == CASE_DR_DB
-    assert len(section.sources) == 13
-    assert sum(section.sources.values()) == pytest.approx(section.total, rel=1e-12)
-
-    check = section.miller[1]
-    assert check.c_miller == pytest.approx(20e-12)
-    assert check.formula == pytest.approx(2 * KT_27C * 0.75 / 20e-12, rel=1e-9)
-    assert section.miller[3].beta == pytest.approx(0.25)
+    assert len(section.sources) == 9
+    assert np.sqrt(section.total) * 1e6 == pytest.approx(CASE_UV, rel=1e-9)
+    assert section.sources[(1, "OTA 1 folded")] == pytest.approx(4e-13 * 3100, rel=1e-9)
+    assert section.switched[2] == (18.0, 20.0)
 
 
-def test_spectra_match_estimate(run, noise_folder):
-    spectra = budget.noise_at_vout(noise_folder, 27.0)
-    freq = spectra["freq"]
-    assert freq[0] == 300.0 and freq[-1] == pytest.approx(64e3)
-    assert np.all(np.diff(freq) > 0)
-
-    otas = {}
-    for junction in (1, 2, 3):
-        wave = read_wave(noise_folder / f"ota{junction}_noise.txt", scale="frequency")
-        otas[junction] = noise.OtaNoise(wave["frequency"], wave["psd"], 1e6)
-    expected = noise.estimate(case_caps(), 27.0, otas)
-
-    band = freq <= 3400.0
-    power = {name: np.trapezoid(spectra[name][band], freq[band]) for name in spectra if name != "freq"}
-    assert power["ktc"] == pytest.approx(sum(expected.ktc.values()), rel=1e-9)
-    for junction in (1, 2, 3):
-        ota = expected.ota_inband[junction] + expected.ota_folded[junction]
-        assert power[f"ota{junction}"] == pytest.approx(ota, rel=1e-9)
-    assert power["total"] == pytest.approx(expected.total, rel=1e-9)
+def test_spectra_add_each_ota(run, noise_folder):
+    spectra = budget.noise_at_vout(noise_folder)
+    assert list(spectra["freq"]) == [300.0, 1000.0, 3400.0, 64000.0]
+    assert spectra["ktc"] == pytest.approx(np.full(4, 3.5e-13), rel=1e-9)
+    assert spectra["ota1"] == pytest.approx(np.full(4, 4.3e-13), rel=1e-9)
+    assert spectra["total"] == pytest.approx(np.full(4, 1.21e-12), rel=1e-9)
 
 
-def test_spectra_take_given_units(run, noise_folder):
-    # doubled units halve every kT/C density
-    doubled = {unit: 2 * value for unit, value in UNITS.items()}
-    base = budget.noise_at_vout(noise_folder, 27.0)
-    given = budget.noise_at_vout(noise_folder, 27.0, doubled)
-    assert given["ktc"] == pytest.approx(base["ktc"] / 2, rel=1e-9)
+def test_spectra_whose_parts_miss_the_total_fail(run, noise_folder):
+    path = noise_folder / "vout_noise.txt"
+    path.write_text(path.read_text().replace("1.210000e-12", "2.420000e-12"))
+    with pytest.raises(LpfError, match="do not add up"):
+        budget.noise_at_vout(noise_folder)
 
 # ------------------------------------------------------------------
 # Largest share
@@ -235,7 +197,7 @@ def test_prints_every_section(run, capsys, monkeypatch):
 
     # every table row names its run
     rows = table_rows(out)
-    assert len(rows) == 14 + 3 + 5 + 4
+    assert len(rows) == 10 + 3 + 5 + 4
     assert all(line.endswith((f"{run} noise tt", f"{run} model tt")) for line in rows)
 
 
@@ -253,13 +215,13 @@ def test_missing_corner(run, capsys, monkeypatch):
     assert "ff_hot: no such run folder" in err
 
 
-def test_missing_psd_file(run, capsys, monkeypatch, noise_folder):
+def test_missing_density_file(run, capsys, monkeypatch, noise_folder):
     stand_in(monkeypatch, SHARES)
-    (noise_folder / "ota2_noise.txt").unlink()
+    (noise_folder / "vout_noise.txt").unlink()
     code, out, err = run_main(run, capsys)
     assert code == 1
     assert "1. Noise" not in out
-    assert err.startswith("lpf.budget: noise: ") and "ota2_noise.txt" in err
+    assert err.startswith("lpf.budget: noise: ") and "vout_noise.txt" in err
 
 
 def test_garbled_dr_db(run, capsys, monkeypatch, noise_folder):
@@ -286,13 +248,6 @@ def test_dynamic_range_guard(run, capsys, monkeypatch, noise_folder, dr_db):
     code, out, err = run_main(run, capsys)
     assert code == 1
     assert "1. Noise" not in out and "differs from dr_db" in err
-
-
-def test_missing_temperature(run, capsys, monkeypatch, noise_folder):
-    stand_in(monkeypatch, SHARES)
-    (noise_folder / "header.spice").write_text("* tt\n.param vdd=1.8\n")
-    code, _, err = run_main(run, capsys)
-    assert code == 1 and "expected one .temp line" in err
 
 
 def test_model_not_installed(run, capsys, monkeypatch):

@@ -291,7 +291,7 @@ def test_short_response_fails(tmp_path):
         datasheet.response_figures(datasheet.read_record(tmp_path, "response"))
 
 
-def flat_noise(folder, temp_c):
+def flat_noise(folder):
     freq = np.linspace(0.0, 64e3, 641)
     psd = np.full_like(freq, 1e-14)
     return {"freq": freq, "ktc": psd / 2, "ota1": psd / 4, "ota2": psd / 8, "ota3": psd / 8,
@@ -299,17 +299,17 @@ def flat_noise(folder, temp_c):
 
 
 def test_noise_density(tmp_path):
-    density = datasheet.noise_density(flat_noise, tmp_path, 27.0)
+    density = datasheet.noise_density(flat_noise, tmp_path)
     assert density["inband_uv"] == pytest.approx(np.sqrt(1e-14 * 3100) * 1e6, rel=1e-6)
 
 
 def test_noise_density_missing_key(tmp_path):
-    def partial(folder, temp_c):
-        result = flat_noise(folder, temp_c)
+    def partial(folder):
+        result = flat_noise(folder)
         del result["ota2"]
         return result
     with pytest.raises(LpfError, match="ota2"):
-        datasheet.noise_density(partial, tmp_path, 27.0)
+        datasheet.noise_density(partial, tmp_path)
 
 # ------------------------------------------------------------------
 # Whole datasheet

@@ -242,3 +242,57 @@ def test_upper_levels_nothing_left_fails():
                         ("lpf_int1", "lpf_int2", "lpf_int3", "lpf_top") + SECTIONS)
     with pytest.raises(LpfError, match="already in the netlist"):
         ladder.upper_levels(CELLS / "lpf_top.spice", netlist)
+
+# ------------------------------------------------------------------
+# Switched plates by net
+# ------------------------------------------------------------------
+
+SWITCHED = """
+.subckt tg A B CK CKB VDD VSS
+xn A CK B VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15
+xp A CKB B VDD sky130_fd_pr__pfet_01v8_lvt w=5 l=0.35
+.ends tg
+.subckt scn J VVG GATE P1E P1EB P2E P2EB VDD VSS
+xcap PLATE GATE PLATE VSS sky130_fd_pr__nfet_01v8 w=8 l=8 m=3
+xs1 PLATE VVG P1E P1EB VDD VSS tg
+xs2 PLATE J P2E P2EB VDD VSS tg
+cw PLATE VSS 10f
+.ends scn
+.subckt sec J VVG GATE P1E P1EB P2E P2EB VDD VSS
+xscn J VVG GATE P1E P1EB P2E P2EB VDD VSS scn
+* a plate switched in the drawn section's own flat style
+X7 VVG P1E xflat VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15
+X8 xflat P2E J VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15
+.ends sec
+"""
+
+
+def test_flatten_names_nets_as_ngspice():
+    circuits = ladder.subcircuits(SWITCHED)
+    devices = ladder.flatten(["xa j1 vvg g1 p1e p1eb p2e p2eb vdd 0 sec"], circuits)
+    names = {name: pins for name, _, pins in devices}
+    assert names["xa.xscn.xcap"] == ["xa.xscn.plate", "g1", "xa.xscn.plate", "0"]
+    assert names["xa.xscn.xs1.xn"] == ["xa.xscn.plate", "p1e", "vvg", "0"]
+    assert names["xa.xscn.cw"] == ["xa.xscn.plate", "0"]
+
+
+def test_switched_plates_found_in_both_styles():
+    circuits = ladder.subcircuits(SWITCHED)
+    lines = ["xa j1 vvg g1 p1e p1eb p2e p2eb vdd 0 sec",
+             "xb j2 vvg g2 p1e p1eb p2e p2eb vdd 0 sec"]
+    plates = ladder.switched_plates(ladder.flatten(lines, circuits), ("j1", "j2"))
+    assert plates == {"j1": ["xa.xflat", "xa.xscn.plate"], "j2": ["xb.xflat", "xb.xscn.plate"]}
+
+
+def test_plate_on_two_junctions_fails():
+    circuits = ladder.subcircuits(SWITCHED)
+    lines = ["xa j1 vvg g1 p1e p1eb p2e p2eb vdd 0 sec",
+             "xc j2 p2e xa.xscn.plate 0 sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15"]
+    with pytest.raises(LpfError, match="more than one junction"):
+        ladder.switched_plates(ladder.flatten(lines, circuits), ("j1", "j2"))
+
+
+def test_wrong_port_count_fails():
+    circuits = ladder.subcircuits(SWITCHED)
+    with pytest.raises(LpfError, match="ports"):
+        ladder.flatten(["xa j1 vvg g1 sec"], circuits)

@@ -6,6 +6,7 @@ import numpy as np
 import pytest
 
 from lpf import LpfError, noise
+from lpf.wave import Wave
 
 PF = 1e-12
 TABLE = {"CIN": 7.6,  "C1": 114.9, "D1": 16.7, "K12": 15.3, "C2": 116.9,
@@ -15,9 +16,21 @@ KT_27C = noise.BOLTZMANN * 300.15
 
 
 def flat_ota(density, f_cl, stop=1e9):
-    # flat input noise seen at the junction through a one-pole closed loop
+    # flat junction noise through a one-pole closed loop, alike in both phases
     freq = np.geomspace(10.0, stop, 3000)
-    return noise.OtaNoise(freq, density / (1 + (freq / f_cl) ** 2), f_cl)
+    psd = density / (1 + (freq / f_cl) ** 2)
+    return noise.OtaNoise(freq, {"transfer": psd, "hold": psd.copy()})
+
+
+def named_plates(caps, stray=0.0, held=0.0):
+    plate = noise.Plate
+    return {1: [plate("bcin", caps["CIN"] + stray, held), plate("sd1", caps["D1"] + stray, held),
+                plate("sk21", caps["K21"] + stray, held)],
+            2: [plate("sk12", caps["K12"] + stray, held), plate("bk32", caps["K32"] + stray, held)],
+            3: [plate("sk23", caps["K23"] + stray, held), plate("bd3", caps["D3"] + stray, held)]}
+
+
+ACROSS = {1: CAPS["D1"], 3: CAPS["D3"]}
 
 # ------------------------------------------------------------------
 # Transfers
@@ -32,9 +45,9 @@ def test_input_gain():
 
 def test_junction_charge_reaches_output():
     # a charge on junction 1 acts like an input voltage of q / CIN
-    freq = [1e3, 3e3]
+    freq = np.array([1e3, 3e3])
     from_input = noise.input_transfer(CAPS, freq) / CAPS["CIN"]
-    from_charge = noise.charge_transfers(CAPS, freq)[1]
+    from_charge = noise.source_transfers(CAPS, {1: 0, 2: 0, 3: 0}, {1: 0, 2: 0, 3: 0}, freq)["q1"]
     assert np.abs(from_charge) == pytest.approx(np.abs(from_input), rel=1e-12)
 
 
@@ -44,50 +57,85 @@ def test_dc_charge_gains():
     expected = {1: 1 / (c["D1"] * c["K32"] / c["K12"] + c["K21"] * c["D3"] / c["K23"]),
                 2: 1 / (c["K32"] + c["K12"] * c["K21"] * c["D3"] / (c["D1"] * c["K23"])),
                 3: 1 / (c["D3"] + c["K23"] * c["K32"] * c["D1"] / (c["K12"] * c["K21"]))}
-    transfers = noise.charge_transfers(CAPS, [1e-3])
+    zero = {1: 0, 2: 0, 3: 0}
+    transfers = noise.source_transfers(CAPS, zero, zero, [1e-3])
     for junction, gain in expected.items():
-        assert abs(transfers[junction][0]) == pytest.approx(gain, rel=1e-4)
+        assert abs(transfers[f"q{junction}"][0]) == pytest.approx(gain, rel=1e-4)
+
+
+def test_offset_responses_by_hand():
+    # the ladder's DC balance with one junction offset, worked by hand; the
+    # damping capacitor's gate follows the OTA's own output
+    c = CAPS
+    den = c["D1"] * c["K32"] / c["K12"] + c["K21"] * c["D3"] / c["K23"]
+    loop = c["K23"] * c["K32"] * c["D1"] / (c["K12"] * c["K21"])
+    s1, s2, s3 = c["CIN"] + c["K21"], c["K12"] + c["K32"], c["K23"]
+    found = noise.offset_responses(CAPS, named_plates(CAPS), ACROSS)
+    assert found[1] == pytest.approx((s1 + c["D1"]) / den, rel=1e-9)
+    assert found[2] == pytest.approx(s2 * c["D1"] / (c["K12"] * den), rel=1e-9)
+    assert found[3] == pytest.approx((s3 + c["D3"]) / (c["D3"] + loop), rel=1e-9)
+
+
+def test_stray_counts_at_dc_wherever_it_goes():
+    # 1 pF more on every plate moves each DC response alike, whether it goes to
+    # a quiet node or to the junction itself
+    base = noise.offset_responses(CAPS, named_plates(CAPS), ACROSS)
+    quiet = noise.offset_responses(CAPS, named_plates(CAPS, stray=PF), ACROSS)
+    own = noise.offset_responses(CAPS, named_plates(CAPS, stray=PF, held=PF), ACROSS)
+    for index in (1, 2, 3):
+        assert quiet[index] > base[index]
+        assert own[index] == pytest.approx(quiet[index], rel=1e-9)
+
+
+def test_worst_offset_error_both_orders():
+    runs = {1: 8.0, 2: 4.0, 3: 4.0}
+    assert noise.worst_error_pct({1: 8.16, 2: 4.2, 3: 4.0}, runs) == pytest.approx(5.0)
+    assert noise.worst_error_pct({1: 8.4, 2: 4.08, 3: 4.0}, runs) == pytest.approx(5.0)
+    assert noise.worst_error_pct({1: 8.0, 2: 4.0, 3: 3.6}, runs) == pytest.approx(10.0)
+    with pytest.raises(LpfError, match="OTA 3"):
+        noise.worst_error_pct({1: 8.16, 2: 4.2, 3: 4.0}, {1: 8.0, 2: 4.0})
 
 # ------------------------------------------------------------------
 # Noise sources
 # ------------------------------------------------------------------
 
 
+def test_ktc_takes_the_whole_plate():
+    plates = [noise.Plate("a", 3 * PF, 1 * PF), noise.Plate("b", 2 * PF, 0.0)]
+    assert noise.sampled_charge(plates, 27.0) == pytest.approx(2 * KT_27C * 5 * PF, rel=1e-12)
+    assert noise.switched_capacitance(plates, 0.5 * PF) == pytest.approx(3.5 * PF, rel=1e-12)
+    assert noise.held_capacitance(plates) == pytest.approx(1 * PF, rel=1e-12)
+
+
 def test_ktc_single_capacitor():
-    # kT/C sampled on 1 pF and read back through 1/C: 2kT/C spread over fs/2
+    # kT/C sampled on 1 pF, 2kT C a period, white over 0 to 64 kHz, read through 1/C
     cap = 1 * PF
-    gain2 = np.full_like(noise.BAND_HZ, 1 / cap ** 2)
-    expected = 2 * KT_27C / cap * 3100 / 64e3
-    assert noise.ktc_power(cap, 27.0, gain2) == pytest.approx(expected, rel=1e-9)
+    variance = noise.sampled_charge([noise.Plate("a", cap, 0.0)], 27.0)
+    power = noise.band_integral(noise.white_psd(variance) / cap ** 2 * np.ones_like(noise.BAND_HZ))
+    assert power == pytest.approx(2 * KT_27C / cap * 2 * 3100 / 128e3, rel=1e-9)
 
 
-def test_flat_ota_spectrum():
-    density, f_cl, cap = 1e-16, 1e6, 2 * PF
+def test_flat_ota_folded():
+    density, f_cl = 1e-16, 1e6
     ota = flat_ota(density, f_cl)
-
     folded = density * f_cl * (np.arctan(1e9 / f_cl) - np.arctan(64e3 / f_cl))
-    assert noise.folded_variance(ota) == pytest.approx(folded, rel=1e-3)
-
-    gain2 = np.full_like(noise.BAND_HZ, 1 / cap ** 2)
-    inband, folded_power = noise.ota_power(ota, cap, gain2)
-    one_pole = density * f_cl * (np.arctan(3400 / f_cl) - np.arctan(300 / f_cl))
-    assert inband == pytest.approx(one_pole, rel=1e-9)
-    assert folded_power == pytest.approx(2 * folded / 128e3 * 3100, rel=1e-3)
-
-
-def test_short_ota_sweep_fails():
-    freq = np.geomspace(10.0, 1e6, 100)
-    ota = noise.OtaNoise(freq, np.full_like(freq, 1e-16), 1e6)
-    with pytest.raises(LpfError, match="below ten times"):
-        noise.folded_variance(ota)
+    assert noise.folded_variance(ota, "transfer") == pytest.approx(folded, rel=1e-3)
 
 
 def test_unsettled_junction_noise_fails():
     # a junction still at its peak at the end of the sweep
     freq = np.geomspace(10.0, 1e8, 1000)
     psd = 1e-16 * (1 + (freq / 1e7) ** 2)
+    ota = noise.OtaNoise(freq, {"transfer": psd, "hold": psd})
     with pytest.raises(LpfError, match="cut off"):
-        noise.folded_variance(noise.OtaNoise(freq, psd, 1e6))
+        noise.folded_variance(ota, "transfer")
+
+
+def test_missing_phase_fails():
+    ota = flat_ota(1e-16, 1e6)
+    del ota.junction["hold"]
+    with pytest.raises(LpfError, match="hold phase"):
+        noise.folded_variance(ota, "hold")
 
 
 def test_junction_peak_counts():
@@ -95,14 +143,13 @@ def test_junction_peak_counts():
     smooth = flat_ota(1e-16, 1e6)
     peaked = flat_ota(1e-16, 1e6)
     bump = 50 * np.exp(-np.log(peaked.freq / 6e6) ** 2 / 0.01)
-    peaked.psd = peaked.psd * (1 + bump)
+    peaked.junction["transfer"] = peaked.junction["transfer"] * (1 + bump)
 
     fine = np.geomspace(64e3, 1e9, 200001)
     added = np.trapezoid(1e-16 / (1 + (fine / 1e6) ** 2)
                          * 50 * np.exp(-np.log(fine / 6e6) ** 2 / 0.01), fine)
-    extra = noise.folded_variance(peaked) - noise.folded_variance(smooth)
+    extra = noise.folded_variance(peaked, "transfer") - noise.folded_variance(smooth, "transfer")
     assert extra == pytest.approx(added, rel=1e-2)
-
 
 # ------------------------------------------------------------------
 # Budget
@@ -110,19 +157,85 @@ def test_junction_peak_counts():
 
 
 def test_budget_adds_up():
-    otas = {junction: flat_ota(1e-16, 5e6) for junction in (1, 2, 3)}
-    budget = noise.estimate(CAPS, 27.0, otas)
-
-    assert set(budget.ktc) == {"CIN", "D1", "K21", "K12", "K32", "K23", "D3"}
-    parts = (sum(budget.ktc.values()) + sum(budget.ota_inband.values())
-             + sum(budget.ota_folded.values()))
-    assert budget.total == pytest.approx(parts, rel=1e-12)
+    otas = {index: flat_ota(1e-16, 5e6) for index in (1, 2, 3)}
+    budget = noise.estimate(CAPS, named_plates(CAPS), ACROSS, 27.0, otas)
+    assert set(budget.parts) == {f"{kind}{index}{part}" for index in (1, 2, 3)
+                                 for kind, part in (("ktc", ""), ("ota", "_inband"),
+                                                    ("ota", "_folded"))}
+    assert budget.total == pytest.approx(sum(budget.parts.values()), rel=1e-12)
     assert budget.dr_db == pytest.approx(20 * np.log10(0.5 / np.sqrt(2 * budget.total)))
+
+
+def test_plate_stray_lowers_range():
+    # 1 pF more on a junction-1 plate raises both its kT/C and its OTA charge
+    otas = {index: flat_ota(1e-16, 5e6) for index in (1, 2, 3)}
+    plates = named_plates(CAPS)
+    base = noise.estimate(CAPS, plates, ACROSS, 27.0, otas)
+    plates[1][0] = noise.Plate("bcin", CAPS["CIN"] + PF, 0.0)
+    more = noise.estimate(CAPS, plates, ACROSS, 27.0, otas)
+    assert more.parts["ktc1"] / base.parts["ktc1"] == pytest.approx(
+        (CAPS["CIN"] + CAPS["D1"] + CAPS["K21"] + PF) / (CAPS["CIN"] + CAPS["D1"] + CAPS["K21"]),
+        rel=1e-9)
+    assert more.dr_db < base.dr_db
+    assert more.parts["ktc2"] == pytest.approx(base.parts["ktc2"], rel=1e-12)
 
 
 def test_budget_needs_every_ota():
     with pytest.raises(LpfError, match="missing OTA noise"):
-        noise.estimate(CAPS, 27.0, {1: flat_ota(1e-16, 5e6)})
+        noise.estimate(CAPS, named_plates(CAPS), ACROSS, 27.0, {1: flat_ota(1e-16, 5e6)})
+
+
+def test_plate_with_more_to_its_junction_than_in_all_fails():
+    plates = named_plates(CAPS)
+    plates[2][0] = noise.Plate("sk12", PF, 2 * PF)
+    with pytest.raises(LpfError, match="sk12"):
+        noise.offset_responses(CAPS, plates, ACROSS)
+
+# ------------------------------------------------------------------
+# Device noise
+# ------------------------------------------------------------------
+
+
+def summary(values):
+    freq = np.array([1e3, 1e4])
+    columns = {"frequency": freq}
+    for name, value in values.items():
+        columns[name] = np.full_like(freq, value)
+    columns["onoise_spectrum"] = np.full_like(freq, np.sqrt(sum(v ** 2 for v in values.values())))
+    return Wave("summary", columns)
+
+
+def test_owned_devices_add_in_power():
+    wave = summary({"onoise.m.xint1.x2.msky130_fd_pr__pfet_01v8_lvt": 3e-9,
+                    "onoise.m.xint1.x21.msky130_fd_pr__nfet_01v8": 4e-9,
+                    "onoise_r.xint1.xota.xrdegl.rbody": 12e-9,
+                    "onoise_rvg": 5e-9})
+    wave["onoise.m.xint1.x2.msky130_fd_pr__pfet_01v8_lvt.id"] = np.full(2, 2e-9)
+    wave["onoise_r.xint1.xota.xrdegl.rbody_thermal"] = np.full(2, 12e-9)
+    owned = noise.owned_psd(wave, ["xint1.x2", "xint1.xota.xrdegl"])
+    assert owned == pytest.approx(np.full(2, 9e-18 + 144e-18), rel=1e-12)
+
+
+def test_device_noise_that_misses_the_total_fails():
+    wave = summary({"onoise.m.xint1.x2.msky130_fd_pr__pfet_01v8_lvt": 3e-9})
+    wave["onoise_spectrum"] = wave["onoise_spectrum"] * 2
+    with pytest.raises(LpfError, match="add up"):
+        noise.owned_psd(wave, ["xint1.x2"])
+
+
+def test_no_owned_device_fails():
+    wave = summary({"onoise.m.xint2.x2.msky130_fd_pr__pfet_01v8_lvt": 3e-9})
+    with pytest.raises(LpfError, match="no noise from"):
+        noise.owned_psd(wave, ["xint1.x2"])
+
+
+def test_device_path():
+    assert noise.device_path("onoise.m.xint1.x2.msky130_fd_pr__nfet_01v8") == \
+        "xint1.x2.msky130_fd_pr__nfet_01v8"
+    assert noise.device_path("onoise_r.xa.xr.rbody") == "xa.xr.rbody"
+    assert noise.device_path("onoise_rbias") == "rbias"
+    with pytest.raises(LpfError):
+        noise.device_path("onoise")
 
 # ------------------------------------------------------------------
 # Netlist capacitors

@@ -2,10 +2,11 @@
 # test_wave.py   waveform reader on good, cut and binary files
 # ------------------------------------------------------------------
 
+import numpy as np
 import pytest
 
 from lpf import LpfError
-from lpf.wave import read_wave
+from lpf.wave import read_raw, read_wave
 
 GOOD = " time            vout\n 0.00000000e+00  9.00000000e-01\n 1.00000000e-06  9.50000000e-01\n"
 
@@ -84,3 +85,42 @@ def test_record_column_with_another_value_fails(tmp_path):
 def test_record_of_one_row_fails(tmp_path):
     with pytest.raises(LpfError, match="fewer than two rows"):
         read_wave(record_file(tmp_path, [0, 0, 0, 0, 1]))
+
+
+def raw_file(path, names, rows, flags="real", points=None):
+    header = ["Title: noise", "Date: today", "Plotname: Noise Spectral Density Curves",
+              f"Flags: {flags}", f"No. Variables: {len(names)}",
+              f"No. Points: {len(rows) if points is None else points}", "Variables:"]
+    header += [f"\t{index}\t{name}\tvoltage-density" for index, name in enumerate(names)]
+    data = np.array(rows, dtype="<f8").tobytes()
+    path.write_bytes(("\n".join(header) + "\nBinary:\n").encode() + data)
+
+
+def test_raw_file_reads_every_vector(tmp_path):
+    path = tmp_path / "noise.raw"
+    raw_file(path, ["frequency", "onoise_spectrum", "onoise.m.x1.m"],
+             [[10.0, 3e-9, 1e-9], [100.0, 2e-9, 5e-10]])
+    wave = read_raw(path)
+    assert list(wave["frequency"]) == [10.0, 100.0]
+    assert list(wave["onoise.m.x1.m"]) == [1e-9, 5e-10]
+
+
+def test_raw_file_cut_short_fails(tmp_path):
+    path = tmp_path / "noise.raw"
+    raw_file(path, ["frequency", "onoise_spectrum"], [[10.0, 3e-9], [100.0, 2e-9]], points=3)
+    with pytest.raises(LpfError, match="bytes of data"):
+        read_raw(path)
+
+
+def test_complex_raw_file_fails(tmp_path):
+    path = tmp_path / "noise.raw"
+    raw_file(path, ["frequency", "v"], [[10.0, 1.0], [100.0, 2.0]], flags="complex")
+    with pytest.raises(LpfError, match="complex"):
+        read_raw(path)
+
+
+def test_ascii_raw_file_fails(tmp_path):
+    path = tmp_path / "noise.raw"
+    path.write_text("Title: noise\nValues:\n0 1.0\n")
+    with pytest.raises(LpfError, match="not a binary raw file"):
+        read_raw(path)

@@ -1,3 +1,0 @@
-* tt
-.temp 27
-.param vdd=1.8
