@@ -95,6 +95,17 @@ def sections(**outputs):
     names.update(outputs)
     return SECTIONS.format(**names)
 
+
+def held_filter(title, header, netlist, phases, **outputs):
+    return f"""{title}
+.include {header}
+.include {netlist}
+.include filter.spice
+.option num_threads=1
+{SUPPLIES}
+{phases}
+{sections(**outputs)}"""
+
 # ------------------------------------------------------------------
 # Unit capacitances at the corner
 # ------------------------------------------------------------------
@@ -156,21 +167,16 @@ def plate_caps(folder, header, netlist, plates):
                         f"print plate{index}_total plate{index}_own",
                         f"alter @vplate{index}[acmag] = 0"]
     phases = PHASES.format(p1=1, p1e=0, p2=0, p2e=0)
-    text = run_deck("noise", folder, "plates", f"""switched plates with every switch to them open
-.include {header}
-.include {netlist}
-.include filter.spice
-.option num_threads=1
-{SUPPLIES}
-{phases}
-{sections(out1="out1", out2="out2", out3="out3")}
+    deck = held_filter("switched plates with every switch to them open", header, netlist, phases,
+                       out1="out1", out2="out2", out3="out3")
+    text = run_deck("noise", folder, "plates", deck + """
 * junctions and nodes held at their levels
 vj1 j1 0 0.2
 vj2 j2 0 0.2
 vj3 j3 0 0.2
 vv1 v1 0 1.37
 vv2 v2 0 1.37
-vv3 v3 0 {{vdd/2}}
+vv3 v3 0 {vdd/2}
 """ + "\n".join(lines) + "\n.control\n" + "\n".join(control) + "\n.endc\n.end\n")
 
     found, index = {}, 0
@@ -222,14 +228,9 @@ def ota_noise(folder, header, netlist, circuits):
             control += [f"noise v(j{owner}, vvg) vnoise {SWEEP} 1",
                         f"setplot noise{2 * number + 1}",
                         f"write {name}.raw"]
-        text = run_deck("noise", folder, f"held{held}", f"""filter held in phase {held}, OTA noise at the junctions
-.include {header}
-.include {netlist}
-.include filter.spice
-.option num_threads=1
-{SUPPLIES}
-{phases}
-{sections()}
+        deck = held_filter(f"filter held in phase {held}, OTA noise at the junctions", header,
+                           netlist, phases)
+        text = run_deck("noise", folder, f"held{held}", deck + f"""
 cwv1  v1 0 40f
 cwv2  v2 0 40f
 cwv3  v3 0 40f

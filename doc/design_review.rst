@@ -554,7 +554,7 @@ row says otherwise, figures come from ``signoff sim signoff/lpf.toml BENCH
        and ff_hot, and the tt THD moved from -89.3 dB to -94.7 dB. The lower
        tail cost the twin row (W3a below).
      - ota_slew_ratio row at every corner (model bench, run "model"); dr_inband
-       at ff_hot, 76.14 dB.
+       at ff_hot, missed once counted by net (W22).
    * - W3a
      - After the rebalance the MOS filter reads 4.65 dB above its all-MIM twin
        at tt (-99.29 against -103.93 dB, twin bench, run "twin"), against 3 dB,

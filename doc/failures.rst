@@ -269,8 +269,9 @@ this revision:
 
 The first choice, 8 / 2.5, was taken on ss_cold alone and misses at ff_hot,
 where the folded stage passes about 73 % of the tail in a rising step against
-45 % at ss_cold. Only 7.5 / 2.75 holds 0.5 at every corner, and it leaves
-0.14 dB of the 76 dB dynamic-range row at ff_hot. The lower tail also lowers
+45 % at ss_cold. Only 7.5 / 2.75 holds 0.5 at every corner, and it left
+0.14 dB of the 76 dB dynamic-range row at ff_hot by the noise bench of that
+time, which counted the named capacitors alone (note 17). The lower tail also lowers
 the loops' crossovers (note 13).
 
 Moving the output PMOS to L = 2 cost it headroom at the top of the output

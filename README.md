@@ -61,39 +61,40 @@ sections, the clock generator and the bias stay schematic. The last column
 says which netlist each figure ran on: "extracted" for the filter with the
 drawn lpf_int1, "schematic" for a bench of schematic cells alone.
 
-The figures come from the CI run of commit d950b90 (`bash .ci/run` on a
-clean clone with an empty HOME, run "ci", `signoff run signoff/lpf.toml`,
-whose table is build/signoff/lpf/spec/table.md). The limits are the
-specification's; the rows below the double line are the project's own. Rows
-that are not met, and parts not built, are listed in signoff/pending, which
-holds thd_vs_mim and model_thd in this revision.
+The figures come from the CI run of commit 2aa734d (`bash .ci/run` on a
+clean clone with an empty HOME, `signoff run signoff/lpf.toml`, whose table
+is build/signoff/lpf/spec/table.md). The limits are the specification's; the
+rows below the double line are the project's own. Rows that are not met,
+and parts not built, are listed in signoff/pending, which holds thd_vs_mim,
+dr_inband and model_thd.
 
 | Figure                        | Limit          | tt       | ss_cold  | ff_hot   | Bench   | Netlist    |
 |-------------------------------|----------------|----------|----------|----------|---------|------------|
-| Gain at 1 kHz (dB)            | -0.4 to +0.2   | 0.0671   | 0.0378   | 0.1028   | tran    | extracted  |
-| Gain in mismatch, 10 samples (dB) | -0.4 to +0.2 | 0.0656 to 0.0698 |  |     | tran    | extracted  |
-| THD at 1 kHz, 1.0 Vpp (dB)    | at most -60    | -94.71 (reltol 1e-3, not converged) | -85.03 (reltol 1e-3, not converged) | -93.90 (reltol 1e-3, not converged) | tran | extracted |
-| Lowest gate overdrive (V)     | at least 0.3   | 0.4290   | 0.3248   | 0.5233   | tran    | extracted  |
-| Power (uW)                    | at most 250    | 232.3    |          |          | tran    | extracted  |
-| THD above all-MIM twin (dB)   | at most 3      | 4.65, not met (reltol 1e-3, not converged) | | | twin | schematic |
-| Dynamic range (dB), estimate  | at least 76    | 78.45    | 80.81    | 76.14    | noise   | schematic  |
-| Least phase margin (deg)      | at least 55    | 68.3     | 80.6     | 64.0     | stab    | extracted  |
+| Gain at 1 kHz (dB)            | -0.4 to +0.2   | 0.0673   | 0.0381   | 0.1029   | tran    | extracted  |
+| Gain in mismatch, 10 samples (dB) | -0.4 to +0.2 | 0.0659 to 0.0698 |  |     | tran    | extracted  |
+| THD at 1 kHz, 1.0 Vpp (dB)    | at most -60    | -94.47 (reltol 1e-3, not converged) | -83.09 (reltol 1e-3, not converged) | -91.73 (reltol 1e-3, not converged) | tran | extracted |
+| Lowest gate overdrive (V)     | at least 0.3   | 0.4290   | 0.3247   | 0.5232   | tran    | extracted  |
+| Power (uW)                    | at most 250    | 232.5    |          |          | tran    | extracted  |
+| THD above all-MIM twin (dB)   | at most 3      | 6.22, not met (reltol 1e-3, not converged) | | | twin | schematic |
+| Dynamic range (dB), estimate  | at least 76    | 77.34    | 79.68    | 75.00, not met | noise | extracted |
+| Least phase margin (deg)      | at least 55    | 67.5     | 78.7     | 62.8     | stab    | extracted  |
 | Start-up settling (ms)        | at most 2      | 0.79     | 0.78     | 0.80     | startup | extracted  |
 | Clock non-overlap (ns)        | at least 10    | 26.98    | 32.03    | 23.28    | clkgen  | schematic  |
-| Ripple, 300 Hz to 3.0 kHz (dB) | at most 0.3   | 0.2277   | 0.2311   | 0.2280   | model   | model      |
-| Attenuation at 8 kHz (dB)     | at least 18    | 19.668   | 19.708   | 19.668   | model   | model      |
-| Model minus transistors, 1 kHz gain (dB) | within 0.1 | 0.0010 | -0.0007 | 0.0014 | model | model, extracted |
+| Ripple, 300 Hz to 3.0 kHz (dB) | at most 0.3   | 0.2278   | 0.2323   | 0.2273   | model   | model      |
+| Attenuation at 8 kHz (dB)     | at least 18    | 19.669   | 19.716   | 19.664   | model   | model      |
+| Model minus transistors, 1 kHz gain (dB) | within 0.1 | 0.0010 | -0.0010 | 0.0013 | model | model, extracted |
 | ============================= | ============== | ======== | ======== | ======== | ======= | ========== |
-| Least gain margin (dB)        | at least 10    | 20.0     | 25.2     | 16.3     | stab    | extracted  |
-| OTA level in the stab bench (mV) | at most 20  | 0.027    | 0.035    | 0.036    | stab    | extracted  |
-| Least OTA gain (dB)           | at least 70    | 85.4     | 79.5     | 82.0     | ota     | schematic  |
-| OTA systematic offset (mV)    | within 1       | -0.027   | -0.035   | 0.038    | ota     | schematic  |
+| Least gain margin (dB)        | at least 10    | 18.3     | 23.3     | 15.3     | stab    | extracted  |
+| OTA level in the stab bench (mV) | at most 20  | 0.044    | 0.048    | 0.089    | stab    | extracted  |
+| Least OTA gain (dB)           | at least 70    | 86.0     | 80.1     | 81.9     | ota     | schematic  |
+| OTA systematic offset (mV)    | within 1       | -0.044   | -0.048   | -0.088   | ota     | schematic  |
 | OTA 1 random offset, sigma of 10 samples (mV) | at most 1.5 | 0.62 |  |      | ota     | schematic  |
 | Bias current error, worst of three (%) | at most 10 | 2.57 | 2.20     | 3.01     | ota     | schematic  |
-| Output quiescent current against 5 x IB (%) | -20 to +40 | +11.5 | -7.1 | +24.9 | ota   | schematic  |
-| THD in mismatch, 10 samples (dB) | at most -60 | -98.47 to -87.41 (reltol 1e-3, not converged) | | | tran | extracted |
-| Least falling-over-rising slew ratio | at least 0.5 | 0.590 | 0.691   | 0.545    | model   | schematic OTA |
-| Model minus transistors, 1 kHz THD (dB) | within 6 | +2.11 (reltol 1e-3, not converged) | +7.50, not met (reltol 1e-3, not converged) | +9.22, not met (reltol 1e-3, not converged) | model | model, extracted |
+| Output quiescent current against 5 x IB (%) | -20 to +40 | +11.9 | -6.7 | +25.4 | ota   | schematic  |
+| THD in mismatch, 10 samples (dB) | at most -60 | -100.15 to -89.25 (reltol 1e-3, not converged) | | | tran | extracted |
+| Noise estimate against forced offsets, DC response (%) | at most 5 | 0.07 | 0.16 | 0.04 | noise | extracted |
+| Least falling-over-rising slew ratio | at least 0.5 | 0.588 | 0.687   | 0.550    | model   | schematic OTA |
+| Model minus transistors, 1 kHz THD (dB) | within 6 | +1.10 (reltol 1e-3, not converged) | +6.66, not met (reltol 1e-3, not converged) | -6.13, not met (reltol 1e-3, not converged) | model | model, extracted |
 
 The THD figures were read at ngspice's default tolerance (reltol 1e-3),
 which does not resolve the filter's distortion, so they are not converged and
@@ -121,12 +122,11 @@ transistor 1 kHz tone for the gain and the THD. The model carries the
 extraction's wiring beside the MOS units as a linear capacitance, which
 leaves the charge mirror's residue that sets the transistors' second
 harmonic at tt, and settles each OTA's last part with its own tail time
-constant by step direction. In run "model" of this revision (`signoff sim
-signoff/lpf.toml model --corner tt,ss_cold,ff_hot --samples 0`) its 1 kHz
-THD reads -93.05 dB at tt against -95.16 dB on the transistors (extracted
-lpf_int1, read at reltol 1e-3 and not converged), and +7.50 dB and +9.22 dB
-from them at ss_cold and ff_hot, so the model_thd row stands in
-signoff/pending (design review, W11). The planted fault
+constant by step direction. In the CI run of 2aa734d its 1 kHz THD reads
+-93.74 dB at tt against -94.84 dB on the transistors (extracted lpf_int1,
+read at reltol 1e-3 and not converged), and +6.66 dB and -6.13 dB from them
+at ss_cold and ff_hot, so the model_thd row stands in signoff/pending
+(design review, W11). The planted fault
 tests/faults/c3_count_swapped.patch types C3's count as 102 for 201 in
 lpf_scn3; the model then read 14.843 dB of attenuation at 8 kHz in the CI
 run of d25e0c4, and the atten_8k row caught the fault again in run "ci".
@@ -152,25 +152,33 @@ transistor SPICE, so the logic, OpenROAD and logic-fault items of the
 sign-off have nothing to judge.
 
 Power is limited at tt only, and the twin is compared at tt only. The noise
-bench estimates the dynamic range from the schematic OTAs and the schematic
-unit counts; it does not read the extraction. Both halves of the twin run
+bench (benches/noise.py) estimates the dynamic range on the filter with the
+extracted lpf_int1. It finds every net that a clocked switch joins to VVG
+and to a summing junction, measures its capacitance at the corner with its
+switches open, and adds 2kT C a clock period for each. Each OTA's noise is
+read at its junction by .noise of the whole filter held in each phase, from
+that OTA's own devices, and every sample of it (in the phase in which the
+OTA transfers and in the one in which it holds) is carried to VOUT along
+each path that reads it, with the part above 64 kHz folded white. Whole-filter
+runs with 2 mV forced on each OTA in turn check the estimate's DC response
+(noise_offset_match, a row of the project's own). Both halves of the twin run
 are schematic (cells/lpf_top_mos.spice and cells/lpf_top_mim.spice, written
 by cells/make_twin.py), because the twin row compares schematic transistors;
-in run "twin" of this revision the MOS filter reads -99.29 dB and its
-all-MIM twin -103.93 dB, 4.65 dB apart against the 3 dB row, which stands in
+in the CI run of 2aa734d the MOS filter reads -98.88 dB and its all-MIM
+twin -105.11 dB, 6.22 dB apart against the 3 dB row, which stands in
 signoff/pending since the OTA rebalance (design review, W3a). Both figures
-were read at reltol 1e-3 and are not converged. The
-82 dB stretch row of dynamic range is missed at every corner and stands in
-signoff/pending.
+were read at reltol 1e-3 and are not converged. The dynamic range row is
+missed at ff_hot and the 82 dB stretch row at every corner, and both stand
+in signoff/pending with their figures (design failure notes, note 17).
 
 Each tran run settles its own start state: the clock and the tone are held
 for 20 us while each integrating capacitor is bridged to its start level
 through a switch, each J node's held offset is read, and the bridges are
 shifted by the ladder's DC response to the three offsets before the run
-proper. In ten mismatch samples at tt with the extracted lpf_int1 (run
-"mm2", `signoff sim signoff/lpf.toml tran --corner tt --samples 10`) the THD
-reads -87.41 dB to -98.47 dB (reltol 1e-3, not converged) and the gain
-0.0656 dB to 0.0698 dB, with no VOUT trend above 2.8 uV over a record. The
+proper. In ten mismatch samples at tt with the extracted lpf_int1 (CI run
+of 2aa734d) the THD reads -89.25 dB to -100.15 dB (reltol 1e-3, not
+converged) and the gain 0.0659 dB to 0.0698 dB. Before the output NMOS
+change, run "mm2" found no VOUT trend above 2.8 uV over a record. The
 OTA's random offset is 0.71 mV (one sigma of ten mismatch samples at tt, ota
 bench, run "final_ota_mc" of the earlier OTA).
 On a linear ladder with ideal parts the transient settings leave a THD floor
@@ -197,22 +205,23 @@ held 20 us settles the start state regardless, and each run stops without a
 record if a J node is more than 20 mV from VVG before the clock starts.
 `make offset` forces 2 mV on OTA 1 of the extraction and compares the
 bench's record with the same run after 1 ms more pre-roll (-101.30 against
--102.14 dB in run "offset" of this revision, extracted lpf_int1, both at
-reltol 1e-3 and not converged). `make typical` on a fresh clone with an empty
-HOME builds the layout and the extraction, then runs the tt tran: 3 min 49 s
-of wall time and 231 s of CPU (`/usr/bin/time make typical`). CI on a clean
-clone of 60062a6 (`/usr/bin/time -v bash .ci/run`, empty HOME) took 26 min 5 s
-on 8 cores and 124.9 CPU-minutes, of which `signoff run signoff/lpf.toml`
-takes 121.3 CPU-minutes when timed alone. Run "ci" of d950b90 gave the same
-figures in 18 min 1 s and 88.4 CPU-minutes in an earlier session, so the
-difference is the host's speed. Both are above the aim of 15 minutes and
-70 CPU-minutes, because the time step and run length of the long decks have
-not been chosen by a study yet.
+-102.14 dB in run "offset", extracted lpf_int1, both at reltol 1e-3 and not
+converged). That run and the timing of `make typical` below were made on the
+circuit before the output NMOS change of design failure note 17 and were not
+repeated. `make typical` on a fresh clone with an empty HOME builds the
+layout and the extraction, then runs the tt tran: 3 min 49 s of wall time and
+231 s of CPU (`/usr/bin/time make typical`). CI on a clean
+clone of 2aa734d (`/usr/bin/time -v bash .ci/run`, empty HOME) took 28 min 13 s
+on 8 cores and 135.7 CPU-minutes. Without the noise bench's new runs, two
+CI runs of one earlier revision took 124.9 and 148.3 CPU-minutes on this
+host, so the host's speed moves the figure by more than the change. It is above
+the aim of 15 minutes and 70 CPU-minutes, because the time step and run
+length of the long decks have not been chosen by a study yet.
 
 The sampled VOUT spectrum of the tt run is drawn below (doc/spectrum_1k_tt.png,
-generated by `python3 -m lpf.plots` from the tran1k.txt of `make typical` on
-this revision, extracted lpf_int1, which reads the gain and THD of run "ci"
-at tt). It was read at reltol 1e-3, so its harmonics are not converged.
+generated by `make datasheet` from the tran1k.txt of the CI run of 2aa734d at
+tt, extracted lpf_int1). It was read at reltol 1e-3, so its harmonics are not
+converged.
 
 ![VOUT spectrum at tt](doc/spectrum_1k_tt.png)
 
@@ -223,13 +232,12 @@ generators: the C1 and D1 units in one common-centroid array and the K21
 units in their own, each ringed by dummies; CIN's MIM units in a matched
 array; OTA 1 in rows with its input pair interdigitated and its mirrors
 matched, each row in its own guard ring; the 440 Miller MIM units above the
-MOS arrays. It measures 131,970 um2 (signoff run of signoff/lpf_int1.toml
-on this revision). `signoff run signoff/lpf_int1.toml` judges its
+MOS arrays. It measures 132,513 um2 (`signoff run signoff/lpf_int1.toml`
+in the CI run of 2aa734d). `signoff run signoff/lpf_int1.toml` judges its
 DRC, its LVS against the netlist that layout/lvs_netlist.py writes from the
 simulated cells, the extraction, the int1 bench (the section alone with both
 phases held, with the real lpf_int2 and lpf_int3 as its neighbours, least phase margin
-68.32 degrees at tt, 80.93 at ss_cold and 64.00 at ff_hot in
-`signoff run signoff/lpf_int1.toml` on this revision) and a planted layout fault (an input-pair unit swapped, caught by
+67.46 degrees at tt, 78.74 at ss_cold and 62.77 at ff_hot in the same run) and a planted layout fault (an input-pair unit swapped, caught by
 LVS). The picture below (doc/layout_lpf_int1.png) is written by
 layout/plot_layout.py in `make layout`.
 
