@@ -13,8 +13,8 @@ from pathlib import Path
 import numpy as np
 
 from lpf import LpfError
-from lpf.noise import (BAND_HZ, SIGNAL_RMS_V, band_integral, capacitor_values,
-                       input_transfer, read_devices)
+from lpf.noise import (BAND_HZ, BOLTZMANN, SIGNAL_RMS_V, OtaNoise, band_integral,
+                       capacitor_values, folded_variance, input_transfer, read_devices)
 from lpf.wave import read_wave
 
 # ------------------------------------------------------------------
@@ -29,7 +29,9 @@ MIM_UNIT        = ("sky130_fd_pr__cap_mim_m3_1", 7.0, 7.0)
 MIM_KIND        = MIM_UNIT[0]
 
 NOISE_FILE      = "vout_noise.txt"
+JUNCTION_FILE   = "junction_noise.txt"
 DR_TOLERANCE_DB = 0.01
+MILLER          = ("xccn", "xccp")
 
 TONE_HZ         = 1e3
 STEP            = 1e-4
@@ -89,6 +91,16 @@ def figure(figures, name, path):
     return figures[name]
 
 
+def read_temperature(path):
+    found = re.findall(r"(?mi)^\s*\.temp\s+(\S+)\s*$", read_text(path))
+    if len(found) != 1:
+        raise LpfError(f"{path}: expected one .temp line, found {len(found)}")
+    try:
+        return float(found[0])
+    except ValueError:
+        raise LpfError(f"{path}: .temp {found[0]} is not a number") from None
+
+
 def unit_caps(figures, path):
     return {MOS_UNIT: figure(figures, "mos_unit_ff", path) * 1e-15,
             MIM_UNIT: figure(figures, "mim_unit_ff", path) * 1e-15}
@@ -97,6 +109,23 @@ def unit_caps(figures, path):
 def ladder_devices():
     return read_devices("\n".join(read_text(ROOT / path) for path in NETWORKS))
 
+
+def miller_cap(path, units):
+    found = re.search(r"(?ims)^\s*\.subckt\s+lpf_ota\b.*?^\s*\.ends\b", read_text(path))
+    if not found:
+        raise LpfError(f"{path}: no subcircuit lpf_ota")
+    devices = read_devices(found[0])
+    missing = [instance for instance in MILLER if instance not in devices]
+    if missing:
+        raise LpfError(f"{path}: lpf_ota has no {', '.join(missing)}")
+    total = 0.0
+    for instance in MILLER:
+        device = devices[instance]
+        unit = (device.kind, device.w, device.l)
+        if unit not in units:
+            raise LpfError(f"{path}: {instance}: no unit capacitance for {unit}")
+        total += device.m * units[unit]
+    return total
 
 # ------------------------------------------------------------------
 # Noise at VOUT
@@ -119,12 +148,35 @@ def noise_at_vout(folder):
 
 
 @dataclass
+class MillerCheck:
+    c_miller: float
+    formula: float
+    folded: float
+
+
+@dataclass
 class NoiseSection:
     sources: dict
     total: float
     dr_db: float
     bench_dr_db: float
     switched: dict
+    miller: dict
+
+
+def miller_checks(folder, figures, log):
+    """Each OTA's folded noise at its junction in its transfer phase, beside the
+    kT/C of its Miller capacitance, which a feedback factor and the OTA's excess
+    noise multiply."""
+    temp_c = read_temperature(folder / "header.spice")
+    c_miller = miller_cap(folder / "cells.spice", unit_caps(figures, log))
+    wave = read_wave(folder / JUNCTION_FILE, scale="frequency")
+    formula = BOLTZMANN * (temp_c + 273.15) / c_miller
+    checks = {}
+    for index in (1, 2, 3):
+        ota = OtaNoise(wave["frequency"], {"transfer": wave[f"e{index}"]})
+        checks[index] = MillerCheck(c_miller, formula, float(folded_variance(ota, "transfer")))
+    return checks
 
 
 def noise_section(folder):
@@ -149,7 +201,8 @@ def noise_section(folder):
 
     switched = {index: (figure(figures, f"named_j{index}_pf", log),
                         figure(figures, f"switched_j{index}_pf", log)) for index in (1, 2, 3)}
-    return NoiseSection(sources, total, dr_db, bench_dr_db, switched)
+    return NoiseSection(sources, total, dr_db, bench_dr_db, switched,
+                        miller_checks(folder, figures, log))
 
 # ------------------------------------------------------------------
 # Distortion shares
@@ -281,6 +334,15 @@ def noise_lines(section, source):
     lines += ["Capacitance that takes each OTA's transfer-phase error, named capacitors",
               "against every capacitance switched at the junction, by net:", ""]
     lines += table(["Junction", "Named (pF)", "Counted (pF)", "Ratio", "Run"], rows)
+
+    rows = [[str(index), f"{check.c_miller * 1e12:.2f}", f"{np.sqrt(check.formula) * 1e6:.2f}",
+             f"{np.sqrt(check.folded) * 1e6:.2f}", f"{check.folded / check.formula:.2f}", source]
+            for index, check in section.miller.items()]
+    lines += ["", "Folded OTA noise at each junction in its transfer phase, against the",
+              "kT/C of the Miller capacitance (their ratio is the feedback factor times",
+              "the OTA's excess noise):", ""]
+    lines += table(["OTA", "Miller (pF)", "kT/C (uV rms)", "Folded (uV rms)",
+                    "Ratio (power)", "Run"], rows)
     return lines
 
 

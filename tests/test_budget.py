@@ -146,6 +146,28 @@ def test_noise_section(run, noise_folder):
     assert section.switched[2] == (18.0, 20.0)
 
 
+def test_miller_cap(noise_folder):
+    # two arrays of 100 MIM units of 100 fF
+    assert budget.miller_cap(noise_folder / "cells.spice", UNITS) == pytest.approx(20e-12)
+
+
+def test_miller_check(run, noise_folder):
+    section = budget.noise_section(noise_folder)
+    check = section.miller[2]
+    assert check.c_miller == pytest.approx(20e-12)
+    assert check.formula == pytest.approx(KT_27C / 20e-12, rel=1e-9)
+    freq = np.array([64e3, 1e6, 1e7, 1e9])
+    folded = np.trapezoid([1e-16, 1e-16, 1e-19, 1e-25], freq)
+    assert check.folded == pytest.approx(folded, rel=1e-9)
+
+
+def test_missing_temperature(run, capsys, monkeypatch, noise_folder):
+    stand_in(monkeypatch, SHARES)
+    (noise_folder / "header.spice").write_text("* tt\n.param vdd=1.8\n")
+    code, _, err = run_main(run, capsys)
+    assert code == 1 and "expected one .temp line" in err
+
+
 def test_spectra_add_each_ota(run, noise_folder):
     spectra = budget.noise_at_vout(noise_folder)
     assert list(spectra["freq"]) == [300.0, 1000.0, 3400.0, 64000.0]
@@ -197,7 +219,7 @@ def test_prints_every_section(run, capsys, monkeypatch):
 
     # every table row names its run
     rows = table_rows(out)
-    assert len(rows) == 10 + 3 + 5 + 4
+    assert len(rows) == 10 + 3 + 3 + 5 + 4
     assert all(line.endswith((f"{run} noise tt", f"{run} model tt")) for line in rows)
 
 
