@@ -22,9 +22,8 @@ LOOPS = {1: (131.6e-12, 48e-12),
 # Runs
 # ------------------------------------------------------------------
 
-# ngspice reports a stopped transient without an "Error" prefix, and the
-# kit's well diode warns that an IKR is "too small" on every run
-FAILED = re.compile(r"^\s*(Error|ERROR|Fatal)\b|[Tt]imestep too small|aborted")
+# ngspice reports a stopped transient without an "Error" prefix
+FAILED = re.compile(r"^\s*(Error|ERROR|Fatal)\b|too small|aborted")
 
 
 def environment(bench, name):
