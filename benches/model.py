@@ -21,7 +21,7 @@ sys.path.insert(0, str(ROOT))
 
 from lpf import LpfError, measure                        # noqa: E402
 from lpf import model                                    # noqa: E402
-from lpf.bench import LOOPS, MIM_F, environment, run_deck   # noqa: E402
+from lpf.bench import LOOPS, MIM_F, environment, held_start, run_deck   # noqa: E402
 from lpf.characterise import (slew_rates, switch_conductance, switch_law,   # noqa: E402
                               tail_time_constants, unit_polynomial, unity_gain_hz)
 from lpf.ladder import ladder_capacitors, upper_levels   # noqa: E402
@@ -250,15 +250,9 @@ def tone_deck(header, netlist, ratio):
 vsig vsig 0 sin({{vdd/2}} {{asig}} 1k {{hold}})
 rsig vsig vin 600
 xdut vdd 0 clk vin vout ibias vcm vvg vl1 vl2 lpf_top
-vbr1 xdut.v1 br1     {{{VL - VVG:.2f} + asig*mimratio*start_v1_1k}}
-sbr1 br1     xdut.j1 bridged 0 bridge
-vbr2 xdut.v2 br2     {{{VL - VVG:.2f} + asig*mimratio*start_v2_1k}}
-sbr2 br2     xdut.j2 bridged 0 bridge
-vbr3 vout    br3     {{vdd/2 - {VVG} + asig*start_vout_1k}}
-sbr3 br3     xdut.j3 bridged 0 bridge
-vbridged bridged 0 pwl(0 1 {hold - 1e-6:g} 1 {hold - 1e-6 + 10e-9:g} 0)
-.model bridge sw vt=0.5 vh=0.1 ron=1k roff=1e12
-.control
+{held_start(f"{{{VL - VVG:.2f} + asig*mimratio*start_v1_1k}}",
+            f"{{{VL - VVG:.2f} + asig*mimratio*start_v2_1k}}",
+            f"{{vdd/2 - {VVG} + asig*start_vout_1k}}", hold)}.control
 save v(vsig) v(vout) v(xdut.p1) v(vdd) v(xdut.j1) v(xdut.j2) v(xdut.j3) v(vvg)
 set wr_singlescale
 set wr_vecnames

@@ -28,6 +28,7 @@ from lpf.forced import forced_responses                           # noqa: E402
 from lpf.ladder import (MOS_KIND, PHASES as PHASE_NETS, PLATES,   # noqa: E402
                         flatten, ladder_capacitors, subcircuits, switched_plates,
                         upper_levels)
+from lpf.ladder import net as section_net                      # noqa: E402
 from lpf.noise import (SAMPLES, SIGNAL_RMS_V, OtaNoise, Plate,    # noqa: E402
                        estimate, offset_responses, owned_psd, worst_error_pct)
 from lpf.wave import read_raw                                     # noqa: E402
@@ -144,8 +145,7 @@ def named_values(netlist_text, mos_unit, mim_unit):
 # ------------------------------------------------------------------
 
 
-def find_plates(circuits):
-    devices = flatten(sections().splitlines(), circuits)
+def find_plates(devices):
     plates = switched_plates(devices, JUNCTIONS)
     empty = [junction for junction, nets in plates.items() if not nets]
     if empty:
@@ -196,12 +196,12 @@ vv3 v3 0 {vdd/2}
 HELD_IN = {"e1": 2, "e1h": 1, "e2": 1, "e2h": 2, "e3": 2, "e3h": 1}
 
 
-def ota_devices(circuits, index):
+def ota_devices(devices, index):
     """Instance paths of OTA index's own devices: section index less its
     switches and capacitor units. The bias mirror serves all three OTAs and
     is left out."""
     owners = []
-    for name, model, pins in flatten(sections().splitlines(), circuits):
+    for name, model, pins in devices:
         if not name.startswith(f"xint{index}.") or model is None:
             continue
         mos = MOS_KIND.search(model)
@@ -214,8 +214,8 @@ def ota_devices(circuits, index):
     return owners
 
 
-def ota_noise(folder, header, netlist, circuits):
-    owners = {index: ota_devices(circuits, index) for index in (1, 2, 3)}
+def ota_noise(folder, header, netlist, devices):
+    owners = {index: ota_devices(devices, index) for index in (1, 2, 3)}
     junction = {index: {} for index in (1, 2, 3)}
     freq = None
     for held in (1, 2):
@@ -308,14 +308,15 @@ def main():
     try:
         filter_text = upper_levels(ROOT / "cells" / "lpf_top.spice", netlist_text)
         (folder / "filter.spice").write_text(filter_text)
-        circuits = subcircuits(netlist_text + "\n" + filter_text)
-        nets = find_plates(circuits)
+        devices = flatten(sections().splitlines(),
+                          subcircuits(netlist_text + "\n" + filter_text))
+        nets = find_plates(devices)
     except LpfError as error:
         sys.exit(f"noise: {error}")
 
     mos_unit, mim_unit = unit_caps(folder, header, netlist)
     plates = plate_caps(folder, header, netlist, nets)
-    otas = ota_noise(folder, header, netlist, circuits)
+    otas = ota_noise(folder, header, netlist, devices)
     write_junctions(folder / "junction_noise.txt", otas)
 
     try:
@@ -333,8 +334,8 @@ def main():
     print(f"mim_unit_ff = {mim_unit * 1e15:.2f}")
     write_plates(folder / "plates.txt", plates)
     for index, found in plates.items():
-        local = {plate.net.split(".")[-1].removeprefix("xscn_") for plate in found}
-        named = sum(caps[name] for name, (_, _, net) in PLATES.items() if net in local)
+        local = {section_net(plate.net.split(".")[-1]) for plate in found}
+        named = sum(caps[name] for name, (_, _, plate_net) in PLATES.items() if plate_net in local)
         print(f"named_j{index}_pf = {(named - across.get(index, 0.0)) * 1e12:.3f}")
         print(f"switched_j{index}_pf = {budget.switched[index] * 1e12:.3f}")
     for key, power in budget.parts.items():

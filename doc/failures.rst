@@ -466,7 +466,12 @@ Three attempts followed, all read by the same bench at ff_hot:
   capacitance of a switched unit then lies between its plate and the
   junction, which carries the held error as above, and C1 and C2 lost their
   channel-to-body load, so the loops' feedback factor and the folded OTA
-  noise rose. The change was taken out.
+  noise rose. The change was taken out. On the way, the kit's
+  p-well-to-deep-n-well diode (sky130_fd_pr__model__parasitic__diode_pw2dn)
+  left its node singular in ngspice 45: alone its operating point failed,
+  and in the held filter it tied J1 to ground at AC, so OTA 1's input no
+  longer reached J1. The drawn well's junction was carried as the 4.58 pF
+  that Magic extracts instead.
 - Each unit in a p-well tied to its own channel (schematic) cut the
   switched capacitance at J1 from 34.4 pF to 28.6 pF and the kT/C from
   37.0 uV to 34.9 uV, but the folded noise of OTA 1 and OTA 2 at VOUT rose

@@ -7,6 +7,8 @@ import re
 import subprocess
 import sys
 
+from lpf import LpfError
+
 # ------------------------------------------------------------------
 # Loop loads
 # ------------------------------------------------------------------
@@ -33,7 +35,9 @@ def environment(bench, name):
     return value
 
 
-def run_deck(bench, folder, name, body, timeout=1800):
+def ngspice(folder, name, body, timeout=1800):
+    """Writes and runs one deck in folder, and returns its standard output.
+    Raises LpfError if ngspice fails or reports a failure."""
     deck = folder / f"{name}.sp"
     deck.write_text(body)
     done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True,
@@ -42,6 +46,32 @@ def run_deck(bench, folder, name, body, timeout=1800):
     (folder / f"{name}.log").write_text(output)
     errors = [line for line in output.splitlines() if FAILED.search(line)]
     if done.returncode or errors:
-        sys.exit(f"{bench}: {name}.sp failed: {errors[:2] or done.returncode}; "
-                 f"see {folder / name}.log")
+        raise LpfError(f"{name}.sp failed: {errors[:2] or done.returncode}; "
+                       f"see {folder / name}.log")
     return done.stdout
+
+
+def run_deck(bench, folder, name, body, timeout=1800):
+    try:
+        return ngspice(folder, name, body, timeout)
+    except LpfError as error:
+        sys.exit(f"{bench}: {error}")
+
+# ------------------------------------------------------------------
+# Held start of a whole-filter run
+# ------------------------------------------------------------------
+
+
+def held_start(level1, level2, level3, hold):
+    """Bridges that hold each integrating capacitor of lpf_top (instance xdut) at a
+    level, V1, V2 and VOUT less their J nodes, and open 1 us before the first
+    clock edge at hold."""
+    return f"""vbr1 xdut.v1 br1     {level1}
+sbr1 br1     xdut.j1 bridged 0 bridge
+vbr2 xdut.v2 br2     {level2}
+sbr2 br2     xdut.j2 bridged 0 bridge
+vbr3 vout    br3     {level3}
+sbr3 br3     xdut.j3 bridged 0 bridge
+vbridged bridged 0 pwl(0 1 {hold - 1e-6:g} 1 {hold - 1e-6 + 10e-9:g} 0)
+.model bridge sw vt=0.5 vh=0.1 ron=1k roff=1e12
+"""

@@ -110,22 +110,22 @@ def ladder_devices():
     return read_devices("\n".join(read_text(ROOT / path) for path in NETWORKS))
 
 
+def device_cap(devices, instance, units, source):
+    if instance not in devices:
+        raise LpfError(f"{source}: no instance {instance}")
+    device = devices[instance]
+    unit = (device.kind, device.w, device.l)
+    if unit not in units:
+        raise LpfError(f"{source}: {instance}: no unit capacitance for {unit}")
+    return device.m * units[unit]
+
+
 def miller_cap(path, units):
     found = re.search(r"(?ims)^\s*\.subckt\s+lpf_ota\b.*?^\s*\.ends\b", read_text(path))
     if not found:
         raise LpfError(f"{path}: no subcircuit lpf_ota")
     devices = read_devices(found[0])
-    missing = [instance for instance in MILLER if instance not in devices]
-    if missing:
-        raise LpfError(f"{path}: lpf_ota has no {', '.join(missing)}")
-    total = 0.0
-    for instance in MILLER:
-        device = devices[instance]
-        unit = (device.kind, device.w, device.l)
-        if unit not in units:
-            raise LpfError(f"{path}: {instance}: no unit capacitance for {unit}")
-        total += device.m * units[unit]
-    return total
+    return sum(device_cap(devices, instance, units, path) for instance in MILLER)
 
 # ------------------------------------------------------------------
 # Noise at VOUT

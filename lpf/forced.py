@@ -2,17 +2,15 @@
 # forced.py   DC response of VOUT to each OTA's forced offset
 # ------------------------------------------------------------------
 
-import os
 import re
-import subprocess
 from concurrent.futures import ThreadPoolExecutor
-from dataclasses import dataclass, field
+from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 
 from lpf import LpfError
-from lpf.bench import FAILED
+from lpf.bench import held_start, ngspice
 from lpf.ladder import upper_levels
 from lpf.measure import sample, sample_edges
 from lpf.wave import read_wave
@@ -35,24 +33,18 @@ CLOCK_PERIOD = 7.8125e-6
 HOLD         = 20e-6
 HELD_AT      = HOLD - 1e-6
 
-# Run and solver settings. At tt these read within 0.1 % of a run at a
-# tenth of the tolerance and twice the length. No THD is read here, so the
-# loose tolerance and the 500 ns step cap are kept for the CPU time. The
-# deck's .option line follows the header, so it overrides any tolerance
-# that signoff puts there.
+# Run and solver settings. No THD is read here, so the loose tolerance and
+# the 500 ns step cap are kept for the CPU time. The deck's .option line
+# follows the header, so it overrides any tolerance that signoff puts there.
+# Every run starts with its integrating capacitors held at their levels,
+# whatever the offset, so the forced response settles from zero with the
+# ladder's slowest time constant (about 0.12 ms), and 0.8 ms leaves about
+# 0.1 % of it.
 OFFSET_V = 2e-3
-CLOCKED  = 0.45e-3
+CLOCKED  = 0.8e-3
 STEP     = 500e-9
 RELTOL   = 3e-3
 KLU      = True
-
-# Held start of a forced run. The bridge across each node's integrating
-# capacitor is shifted by these volts a volt of the offset (node 1, node 2,
-# VOUT), which are the clocked levels at tt. ss_cold and ff_hot settle about
-# 11 % below and 13 % above them, and that remainder sets the run length.
-START = {1: ( 0.616,  1.423, 7.049),
-         2: (-0.767, -0.313, 3.403),
-         3: ( 0.854, -0.765, 2.729)}
 
 # last whole periods averaged, and the distance back to the settling window
 AVERAGED        = 4
@@ -131,9 +123,9 @@ def case_name(index):
 
 def forced_deck(header, fixture, index, volts, clocked, step, reltol, klu):
     offsets = " ".join(f"offset{ota}={volts if ota == index else 0:g}" for ota in OTAS)
-    shifts = [0.0] * 3 if index is None else [volts * gain for gain in START[index]]
     name = case_name(index)
     options = f"num_threads=1 reltol={reltol:g}" + (" klu" if klu else "")
+    bridges = held_start(f"{VL - VVG:.2f}", f"{VL - VVG:.2f}", f"{{vdd/2 - {VVG}}}", HOLD)
     return f"""forced offset bench, {'no offset' if index is None else f'OTA {index} forced'}
 .include {header}
 .include forced_filter.spice
@@ -143,15 +135,7 @@ def forced_deck(header, fixture, index, volts, clocked, step, reltol, klu):
 vsig vsig 0 {{vdd/2}}
 rsig vsig vin 600
 xdut vdd 0 clk vin vout ibias vcm vvg vl1 vl2 lpf_top
-vbr1 xdut.v1 br1 {VL - VVG + shifts[0]:.6f}
-sbr1 br1     xdut.j1 bridged 0 bridge
-vbr2 xdut.v2 br2 {VL - VVG + shifts[1]:.6f}
-sbr2 br2     xdut.j2 bridged 0 bridge
-vbr3 vout    br3 {{vdd/2 - {VVG - shifts[2]:.6f}}}
-sbr3 br3     xdut.j3 bridged 0 bridge
-vbridged bridged 0 pwl(0 1 {HOLD - 1e-6:g} 1 {HOLD - 1e-6 + 10e-9:g} 0)
-.model bridge sw vt=0.5 vh=0.1 ron=1k roff=1e12
-.control
+{bridges}.control
 save v(vout) v(xdut.p1) v(vdd) v(xdut.j1) v(xdut.j2) v(xdut.j3) v(vvg)
 set wr_singlescale
 set wr_vecnames
@@ -167,27 +151,6 @@ wrdata {name}.txt vout p1 vdd j1 j2 j3 vvg
 .endc
 .end
 """
-
-# ------------------------------------------------------------------
-# Runs
-# ------------------------------------------------------------------
-
-
-def run_case(folder, name, body):
-    """Runs one deck and returns its CPU seconds, from the process's own usage."""
-    deck = folder / f"{name}.sp"
-    deck.write_text(body)
-    with open(folder / f"{name}.log", "w") as log:
-        process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=folder,
-                                   stdout=log, stderr=subprocess.STDOUT)
-        _, status, usage = os.wait4(process.pid, 0)
-        process.returncode = os.waitstatus_to_exitcode(status)
-    errors = [line for line in (folder / f"{name}.log").read_text().splitlines()
-              if FAILED.search(line)]
-    if process.returncode or errors:
-        raise LpfError(f"{name}.sp failed: {errors[:2] or process.returncode}; "
-                       f"see {folder / name}.log")
-    return usage.ru_utime + usage.ru_stime
 
 # ------------------------------------------------------------------
 # Held offsets and response
@@ -246,7 +209,6 @@ def response(nominal, forced, volts):
 class Forced:
     responses: dict
     nominal_v: float
-    cpu_s: dict = field(default_factory=dict)
 
 
 def read_cases(folder, volts):
@@ -277,8 +239,5 @@ def forced_responses(folder, header, netlist_path, volts=OFFSET_V, *,
     decks = [forced_deck(Path(header).resolve(), Path(fixture).resolve(), index, volts,
                          clocked, step, reltol, klu) for index in CASES]
     with ThreadPoolExecutor(workers) as pool:
-        cpu = list(pool.map(run_case, [folder] * len(CASES), map(case_name, CASES), decks))
-
-    result = read_cases(folder, volts)
-    result.cpu_s = {case_name(index): seconds for index, seconds in zip(CASES, cpu)}
-    return result
+        list(pool.map(ngspice, [folder] * len(CASES), map(case_name, CASES), decks))
+    return read_cases(folder, volts)

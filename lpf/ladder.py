@@ -227,7 +227,8 @@ def flatten(lines, circuits, prefix="", nets=None, depth=0):
         inner = {port: pin for port, pin in zip(ports, pins)}
         for line_inner in block[1:-1]:
             for net in positional(line_inner)[1][:-1]:
-                inner.setdefault(net, f"{prefix}{name}.{net}")
+                if net != "0":
+                    inner.setdefault(net, f"{prefix}{name}.{net}")
         devices += flatten(block[1:-1], circuits, f"{prefix}{name}.", inner, depth + 1)
     return devices
 
