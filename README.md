@@ -63,7 +63,9 @@ drawn lpf_int1, "schematic" for a bench of schematic cells alone.
 
 The figures come from the CI run of commit 2aa734d (`bash .ci/run` on a
 clean clone with an empty HOME, `signoff run signoff/lpf.toml`, whose table
-is build/signoff/lpf/spec/table.md). The limits are the specification's; the
+is build/signoff/lpf/spec/table.md), except the forced-offset row, which
+comes from the CI run of 19c3648, where the forced runs start at the levels.
+Every other figure of that run equals 2aa734d's. The limits are the specification's; the
 rows below the double line are the project's own. Rows that are not met,
 and parts not built, are listed in signoff/pending, which holds thd_vs_mim,
 dr_inband and model_thd.
@@ -92,7 +94,7 @@ dr_inband and model_thd.
 | Bias current error, worst of three (%) | at most 10 | 2.57 | 2.20     | 3.01     | ota     | schematic  |
 | Output quiescent current against 5 x IB (%) | -20 to +40 | +11.9 | -6.7 | +25.4 | ota   | schematic  |
 | THD in mismatch, 10 samples (dB) | at most -60 | -100.15 to -89.25 (reltol 1e-3, not converged) | | | tran | extracted |
-| Noise estimate against forced offsets, DC response (%) | at most 5 | 0.07 | 0.16 | 0.04 | noise | extracted |
+| Noise estimate against forced offsets, DC response (%) | at most 5 | 0.19 | 0.20 | 0.17 | noise | extracted |
 | Least falling-over-rising slew ratio | at least 0.5 | 0.588 | 0.687   | 0.550    | model   | schematic OTA |
 | Model minus transistors, 1 kHz THD (dB) | within 6 | +1.10 (reltol 1e-3, not converged) | +6.66, not met (reltol 1e-3, not converged) | -6.13, not met (reltol 1e-3, not converged) | model | model, extracted |
 
@@ -212,7 +214,8 @@ repeated. `make typical` on a fresh clone with an empty HOME builds the
 layout and the extraction, then runs the tt tran: 3 min 49 s of wall time and
 231 s of CPU (`/usr/bin/time make typical`). CI on a clean
 clone of 2aa734d (`/usr/bin/time -v bash .ci/run`, empty HOME) took 28 min 13 s
-on 8 cores and 135.7 CPU-minutes. Without the noise bench's new runs, two
+on 8 cores and 135.7 CPU-minutes, and on 19c3648 26 min 16 s and
+126.6 CPU-minutes. Without the noise bench's new runs, two
 CI runs of one earlier revision took 124.9 and 148.3 CPU-minutes on this
 host, so the host's speed moves the figure by more than the change. It is above
 the aim of 15 minutes and 70 CPU-minutes, because the time step and run
